@@ -1,0 +1,40 @@
+# Build the library views into build/ and the committed ones in place
+PY312 ?= /root/.pyenv/versions/3.12.1/bin/python
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+PAIREDRAIL := $(VENV)/bin/pairedrail
+CELLS ?= bl_buf
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.PHONY: venv template vth layout build test signoff clean
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	command -v uv >/dev/null || python3 -m pip install -q uv
+	uv venv -q --allow-existing -p $(PY312) $(VENV)
+	VIRTUAL_ENV=$(VENV) uv pip install -q -e .
+	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+template: venv
+	$(PAIREDRAIL) template --out template.yaml
+
+vth: venv
+	$(PAIREDRAIL) vth --corner tt --corner ss
+
+layout: venv
+	$(PAIREDRAIL) layout $(CELLS)
+
+build: venv
+	$(PAIREDRAIL) layout $(CELLS) --gds-dir build/gds --lef-dir build/lef
+
+test: venv
+	$(VENV)/bin/pytest -q
+
+signoff:
+	signoff run signoff/pairedrail.toml
+
+clean:
+	rm -rf build
