@@ -43,19 +43,23 @@ def from_lyp(path=None):
         tree = ElementTree.parse(path)
     except (OSError, ElementTree.ParseError) as error:
         raise PairedrailError(f"cannot read layer properties {path}: {error}") from error
-    names = {}
+    sources = {}
     for node in tree.getroot().iter("properties"):
         name, source = node.findtext("name"), node.findtext("source")
-        if not name or not source or "/" not in source:
-            continue
-        layer, datatype = source.split("@")[0].strip().split("/")
-        names[name.strip()] = (int(layer), int(datatype))
+        if name and source:
+            sources.setdefault(name.strip(), set()).add(source.split("@")[0].strip())
     result = {}
     for key, (layer, purpose) in DRAWN.items():
         name = f"{layer}.{purpose}"
-        if name not in names:
+        if name not in sources:
             raise PairedrailError(f"{path} has no layer {name}")
-        result[key] = names[name]
+        if len(sources[name]) != 1:
+            raise PairedrailError(f"{path} gives layer {name} the sources {', '.join(sorted(sources[name]))}")
+        source = next(iter(sources[name]))
+        numbers = source.split("/")
+        if len(numbers) != 2 or not all(n.strip().isdigit() for n in numbers):
+            raise PairedrailError(f"{path} gives layer {name} the source '{source}', not layer/datatype")
+        result[key] = (int(numbers[0]), int(numbers[1]))
     return result
 
 

@@ -1,0 +1,11 @@
+VERSION 5.7 ;
+MANUFACTURINGGRID 0.005 ;
+
+LAYER Metal1
+  TYPE ROUTING ;
+  DIRECTION HORIZONTAL ;
+  WIDTH 0.16 ;
+
+LAYER Metal2
+  TYPE ROUTING ;
+END Metal2
