@@ -1,0 +1,107 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work (findings R1 to R12), and a second reading of the plan and its specification gave four more cases (S1 to S4). This table keeps each finding with its severity, the fix that the project carries and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, and signoff/pending holds the item until it lands.
+
+Review findings
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 17
+
+   * - Id
+     - Severity
+     - Fix
+     - Test or run
+     - Part that brings it
+   * - R1
+     - high
+     - One power-clock frequency for every binding row (250 MHz at tt and ss), stretch rows at 500 MHz and 1 GHz at tt, and a largest-frequency figure for each cell. `pairedrail vth` prints the threshold with and without body bias (Vsb = vll).
+     - The bl_buf chain bench (benches/chain_buf.sp) with its largest-frequency row at tt and ss. The ring rows at 250 MHz, 500 MHz and 1 GHz come with the ring.
+     - bl_buf chain and vth: step 1. Ring: the ring bench, after bl_mux2 and bl_entry.
+   * - R2
+     - high
+     - All four Metal2 tracks inside the row and clear of the rails (vll, phib, phi, vlh), a 1.26 um pin band with two Metal3 escape tracks.
+     - tests/test_template.py abuts two rows in both orientations and fails a track over a rail, two tracks closer than 0.21 um, a track near a rail landing or without a legal Via1 site, with cases just past each limit. The post-PDN check and routed LVS come with the block.
+     - Template test: step 1. Post-PDN check and routed LVS: demo_busmux.
+   * - R3
+     - high
+     - DONT_BUFFER_PORTS, FILL_CELLS of bl_fill cells, bl_tap placed by the tap step, dont_touch on every boost net, and a check after placement and filling.
+     - The placement check on demo_busmux, with a case that forces a kit buffer into a boost row and must fail it.
+     - demo_busmux.
+   * - R4
+     - high
+     - SYNTH_NETLIST_FILES set to the structural netlist, so that Yosys never sees the multi-driver bus.
+     - `make block` in CI and signoff's routed check.
+     - demo_busmux.
+   * - R5
+     - high
+     - One thread per ngspice run (`set num_threads=1` in .spiceinit and in the signoff configuration), scalar setup and hold by secant search, `.ic` initial states, workers under `make -j`, a transient count computed before any run, a CI budget of 50 minutes.
+     - .ci/run prints the wall time of each step. The transient-count test comes with characterisation.
+     - Thread setting and step times: step 1. Transient count: characterisation.
+   * - R6
+     - medium
+     - A limit of 100 nA per cell at tt on the Boost pair's static current, a bias bench, longer Boost channels, Liberty leakage with `when` on PHI.
+     - benches/bias.sp as a signoff bench on the extracted bl_buf_a and bl_buf_b, binding at tt and printed at ss. signoff's arcs check judges the leakage once Liberty exists.
+     - Bias bench: step 1. Leakage states: characterisation.
+   * - R7
+     - medium
+     - Power-up order (VDD and VSS, then vlh and vll, then the clock) and a clock that starts from and rests at VDD/2, stated in the datasheet.
+     - The start-up bench with current limits, and a negative case with the clock before VDD that the bench must flag.
+     - The start-up bench.
+   * - R8
+     - high
+     - The ring closes through a bl_mux2 that loads a seed from a bl_entry, fill cycles are skipped, and a bit needs 0.8 VDD of swing at its Boost peak.
+     - The ring run twice with opposite `.ic` and with two mismatch seeds, giving the same judged sequence.
+     - The ring bench.
+   * - R9
+     - medium
+     - Setup and hold judged by a fanout stage with 0.8 VDD of swing, a smallest-swing row, the long seeded ring.
+     - The bl_buf chain bench judges every stage at its Boost peak with 0.8 VDD. A characterisation test at one grid point of bl_buf_a judged by the fanout, and a case with a decaying sizing that the ring must fail, come later.
+     - Chain: step 1. Fanout judging: characterisation. Decaying case: the ring bench.
+   * - R10
+     - medium
+     - One `lane` port, decoded inside demo_busmux by a pr_inv_3 into complementary TE_B.
+     - An Icarus test of demo_busmux that changes lane every few cycles and fails on X or Z after the fill, and a lane-change bench of two bl_ebufn at tt and ss with an overlap-charge limit.
+     - bl_ebufn and demo_busmux.
+   * - R11
+     - medium
+     - Id re-simulated at the reported Vth must equal 100 nA x W/L within 5 percent, with each device's polarity checked.
+     - `pairedrail vth` runs the re-simulation at every corner it is given. tests/test_vth.py holds a doubled current criterion and a PMOS bench with NMOS polarity, which must both fail.
+     - Step 1.
+   * - R12
+     - high
+     - A binding row on energy per stage and cycle against the kit chain at tt, with a stretch row at half.
+     - The energy bench and its two spec rows.
+     - The energy bench.
+
+Cases from the second reading
+-----------------------------
+
+These four cases came from reading the plan and its specification, with nothing simulated. Each held for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
+
+   * - Id
+     - Case
+     - Rule the project now keeps
+     - Where it is judged
+   * - S1
+     - Static timing passes a boost stage whose routed load is too large to settle before its Boost phase, because the scalar setup ignores output load and the stage's output is its own storage node.
+     - Each boost output carries a max_capacitance taken from 250 MHz sinusoidal cascades of extracted cells at tt and ss, setup is measured at that load, and the block fails if a routed rail exceeds it.
+     - Characterisation writes max_capacitance and the block check reads it. Both stand in signoff/pending.
+   * - S2
+     - Only the ring judges 250 MHz, so a cell other than bl_buf and bl_mux2 could ship that works only at a lower frequency, and the ring never changes the mux select once it circulates.
+     - Every boost function has a binding largest-frequency row of at least 250 MHz at tt and ss, measured with every input, selects included, changing the output in the judged cycles.
+     - bl_buf's row runs on benches/chain_buf.sp. The rows of the other functions stand in signoff/pending until their benches exist.
+   * - S3
+     - The phase suffix of bl_ebufn could be read as the boost masters' (open while PHI is low) or as its driver's (open while the driver boosts), and the two readings pass every listed check when mixed.
+     - bl_ebufn_a takes an _a driver and its latch is open while PHI is high (enable PHI); bl_ebufn_b likewise with PHIB. A netlist check of driver and receiver phases comes with the block.
+     - doc/design.rst states the rule. bl_ebufn and the phase check stand in signoff/pending.
+   * - S4
+     - The energy row did not fix the data activity, so a busier pattern raises the kit chain's switching energy and lets a losing boost chain pass.
+     - Both chains get the same seeded random sequence with data toggling in half of the cycles, a stated select activity and a stated cycle count.
+     - doc/design.rst states the stimulus. The energy bench stands in signoff/pending.

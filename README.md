@@ -1,0 +1,38 @@
+# pairedrail
+
+pairedrail is a library of Boost Logic cells for IHP SG13G2. Each boost cell is a dual-rail static CMOS Logic stage on the DC supplies vlh and vll, followed by a Boost stage, a cross-coupled pair on the sinusoidal power-clocks PHI and PHIB (Energy-Efficient GHz-Class Charge-Recovery Logic, Section II). The cells sit in the kit's 3.78 um CoreSite rows beside sg13g2_stdcell, keep its VDD and VSS rails, and carry four Metal2 tracks (VLL, PHIB, PHI, VLH) that join by abutment. Every layout is generated from Python, checked by `signoff`, and characterised on the netlists that `signoff extract` writes.
+
+## Setting up a fresh machine
+
+Two commands, from a clone of this repository:
+
+```
+make build    # Python environment, every cell's GDS and LEF into build/
+make check    # every test, then `signoff run signoff/pairedrail.toml`
+```
+
+`make build` will also run the demo_busmux block once it exists (signoff/pending lists it as not built).
+
+Needed tools, all on the `chip` machine image: `signoff`, ngspice with the kit's OSDI models, KLayout, Magic, Netgen, and IHP SG13G2 under `$PDK_ROOT` (default /opt/pdk). The Python environment is made with uv from /root/.pyenv/versions/3.12.1 and holds gdsfactory 9.51, gplugins, pdk-schema, scikit-rf and ihp-gdsfactory 2.0.1 (installed with --no-deps). `.ci/run` installs what is missing and runs both commands.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the last line of `signoff run signoff/pairedrail.toml` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. That list holds every cell, row, figure and fault of the plan that is not built or not met yet, and no release is cut while it holds a row.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make template` | writes template.yaml (row height, site, rails, the four tracks, pin band, escape tracks, strap, corners) from the kit's technology and cell LEF, after checking the track stack |
+| `pairedrail vth --corner tt` | measures Vth of sg13_lv_nmos and sg13_lv_pmos with and without body bias, cross-checks it, and writes vlh and vll of that corner into template.yaml |
+| `pairedrail layout CELL...` | draws both masters of each function into build/gds and writes their LEF into lef/ |
+| `pairedrail char`, `shmoo`, `energy` | not built yet; signoff/pending lists them |
+
+## Where we differ from the specification
+
+- Straps run vertically on Metal4, landing through Metal3 pads in bl_tap. The specification names Metal3, which is horizontal in SG13G2 and would cut both pin-escape tracks of every row it crosses. template.yaml keeps both the strap layer and the specification's layer.
+- Characterisation runs one ngspice session per corner in each worker, with the cells shared among the workers, rather than one session per corner.
+- The specification defines the Logic supplies from "the" threshold of sg13_lv_nmos and sg13_lv_pmos. We take the mean of the two no-bias thresholds, so vlh and vll stay symmetric about VDD/2.
+- The limit on the Boost pair's static current (100 nA per cell at tt) is judged on the sum of its two paths (vlh through X into the low clock, and the high clock through X_N into vll), in the worse master and data state.
+- Every boost function has a binding largest-frequency row of at least 250 MHz at tt and ss. The plan records that figure without a limit.
+- CI is budgeted at 50 minutes, within the specification's 60.
