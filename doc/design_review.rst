@@ -104,4 +104,4 @@ These four cases came from reading the plan and its specification, with nothing 
    * - S4
      - The energy row did not fix the data activity, so a busier pattern raises the kit chain's switching energy and lets a losing boost chain pass.
      - Both chains get the same seeded random sequence with data toggling in half of the cycles, a stated select activity and a stated cycle count.
-     - doc/design.rst states the stimulus. The energy bench stands in signoff/pending.
+     - doc/design.rst states the stimulus. The energy bench stands in signoff/pending. A probe of eight sg13g2_mux2_1 cells on the kit's schematic netlist at tt and 250 MHz (benches/probes/s4_kit_mux2_activity.py writes the deck, run with ngspice in build/probe_s4) drew 4.67 fJ per stage and cycle with a seeded random sequence toggling in 14 of 32 cycles and 10.64 fJ with 0101, the same 10.6 fJ per toggle in both, so the case holds.
