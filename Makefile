@@ -2,12 +2,13 @@
 PY312 ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
-PAIREDRAIL := $(VENV)/bin/pairedrail
+# run the tree's own package, also in a copy of the project
+PAIREDRAIL := $(PYTHON) -m pairedrail.cli
 CELLS ?= bl_buf
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: venv template vth layout build test signoff clean
+.PHONY: venv template vth layout build check test signoff clean
 
 venv: $(VENV)/.done
 
@@ -28,7 +29,18 @@ layout: venv
 	$(PAIREDRAIL) layout $(CELLS)
 
 build: venv
+	mkdir -p build
+	rm -f build/template.yaml
+	$(PAIREDRAIL) template --out build/template.yaml
+	$(PAIREDRAIL) vth --corner tt --corner ss --template build/template.yaml
+	cmp build/template.yaml template.yaml
 	$(PAIREDRAIL) layout $(CELLS) --gds-dir build/gds --lef-dir build/lef
+
+check: venv
+	@start=$$(date +%s); status=0; $(VENV)/bin/pytest -q || status=$$?; \
+	echo "tests took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; signoff run signoff/pairedrail.toml || status=$$?; \
+	echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: venv
 	$(VENV)/bin/pytest -q

@@ -1,0 +1,2 @@
+kit: ihp-sg13g2
+site: {name: CoreSite, width: 0.48, height: [3.78

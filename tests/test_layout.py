@@ -1,0 +1,359 @@
+import json
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from pairedrail import cli, devices, kit, layers, layout, lef
+from pairedrail.cells import bl_buf, resolve
+from pairedrail.errors import PairedrailError
+
+CASES = Path(__file__).resolve().parent / "cases" / "layout"
+TEMPLATE = kit.ROOT / "template.yaml"
+SCHEMATIC = kit.ROOT / "cells" / "bl_buf" / "bl_buf_a.spice"
+MASTERS = ("bl_buf_a", "bl_buf_b")
+
+
+# HELPERS
+
+@pytest.fixture(scope="module")
+def row():
+    return layout.read_row(TEMPLATE)
+
+
+@pytest.fixture(scope="module")
+def built(row, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("built")
+    layout.build(["bl_buf"], row, folder / "gds", folder / "lef")
+    return folder
+
+
+def region(gds, name, key):
+    layout_, cell = lef.read_cell(gds, name)
+    index = layout_.find_layer(*layers.get(key))
+    return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def gate_sizes(gds, name):
+    """(w, l) in nm of every gate, PMOS (in NWell) and NMOS, sorted."""
+    gates = region(gds, name, "Activ") & region(gds, name, "GatPoly")
+    well = region(gds, name, "NWell")
+    found = []
+    for kind in (gates & well, gates - well):
+        found.append(sorted((p.bbox().height(), p.bbox().width()) for p in kind.each()))
+    return found
+
+
+def schematic_sizes(path, name):
+    _, parts = devices.read_subckt(path, name)
+    return [
+        sorted((part.w, part.l) for part in parts.values() if part.model == model)
+        for model in (devices.PMOS, devices.NMOS)
+    ]
+
+
+def read_lef(text):
+    """SIZE in nm and the rectangles of every PIN and of OBS, by layer."""
+    size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", text, re.M)
+    sections, section, metal = {}, None, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            section = words[1]
+        elif words[:1] == ["OBS"]:
+            section = "OBS"
+        elif words[:1] == ["LAYER"]:
+            metal = words[1]
+        elif words[:1] == ["RECT"]:
+            box = [round(float(v) * 1000) for v in words[1:5]]
+            sections.setdefault(section, {}).setdefault(metal, []).append(box)
+    return (round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)), sections
+
+
+def edit(text, device, key, value):
+    changed, count = re.subn(rf"^({device} .*?) {key}=\S+", rf"\1 {key}={value}", text, flags=re.M)
+    assert count == 1, f"{device} {key} not found"
+    return changed
+
+
+# NAMES
+
+def test_unknown_cell_fails_and_writes_nothing(tmp_path, capsys):
+    gds, lefs = tmp_path / "gds", tmp_path / "lef"
+    status = cli.main(["layout", "bl_buf", "nosuch", "--gds-dir", str(gds), "--lef-dir", str(lefs)])
+    assert status == 2
+    assert "unknown cell nosuch" in capsys.readouterr().err
+    assert not gds.exists() and not lefs.exists()
+
+
+def test_names_resolve_to_masters_once():
+    assert [m for _, m in resolve(["bl_buf_b"])] == ["bl_buf_b"]
+    assert [m for _, m in resolve(["bl_buf_a", "bl_buf"])] == ["bl_buf_a", "bl_buf_b"]
+    with pytest.raises(PairedrailError, match="unknown cell bl_buf_c"):
+        resolve(["bl_buf_c"])
+
+
+# DRAWN CELLS
+
+@pytest.mark.parametrize("master", MASTERS)
+def test_lef_size_is_the_boundary_and_the_rails(built, row, master):
+    gds, abstract = built / "gds" / f"{master}.gds", built / "lef" / f"{master}.lef"
+    size, sections = read_lef(abstract.read_text())
+    boundary = region(gds, master, "prBoundary").bbox()
+    assert (boundary.left, boundary.bottom) == (0, 0)
+    assert size == (boundary.width(), boundary.height()) == (size[0], row.height)
+    metal = region(gds, master, "Metal1")
+    for rail in ("VSS", "VDD"):
+        y0, y1 = row.rails[rail]
+        on_rail = metal & kdb.Region(kdb.Box(-10**6, y0, 10**6, y1))
+        assert on_rail.bbox() == kdb.Box(0, y0, size[0], y1), rail
+        assert sections[rail]["Metal1"] == [[0, y0, size[0], y1]]
+
+
+@pytest.mark.parametrize("master", MASTERS)
+def test_width_is_whole_sites(built, row, master):
+    size, _ = read_lef((built / "lef" / f"{master}.lef").read_text())
+    assert size[0] > 0 and size[0] % row.site_width == 0
+
+
+@pytest.mark.parametrize("master", MASTERS)
+def test_gates_are_the_schematics_sizes(built, master):
+    gds = built / "gds" / f"{master}.gds"
+    assert gate_sizes(gds, master) == schematic_sizes(bl_buf.SCHEMATICS / f"{master}.spice", master)
+
+
+@pytest.mark.parametrize("master", MASTERS)
+def test_lef_covers_every_metal_with_pins_apart(built, master):
+    gds = built / "gds" / f"{master}.gds"
+    _, sections = read_lef((built / "lef" / f"{master}.lef").read_text())
+    assert list(sections)[:-1] == list(bl_buf.PINS) and list(sections)[-1] == "OBS"
+    for metal in ("Metal1", "Metal2"):
+        covered, pins = kdb.Region(), kdb.Region()
+        for name, layers_ in sections.items():
+            for box in layers_.get(metal, []):
+                covered.insert(kdb.Box(*box))
+                if name != "OBS":
+                    pins.insert(kdb.Box(*box))
+        assert (covered ^ region(gds, master, metal)).is_empty(), metal
+        obs = kdb.Region([kdb.Box(*b) for b in sections["OBS"].get(metal, [])])
+        assert (obs & pins).is_empty(), metal
+
+
+def test_masters_differ_only_in_the_clock_wiring(built):
+    a, b = (built / "gds" / f"{m}.gds" for m in MASTERS)
+    for key in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal2"):
+        assert (region(a, MASTERS[0], key) ^ region(b, MASTERS[1], key)).is_empty(), key
+    assert not (region(a, MASTERS[0], "Via1") ^ region(b, MASTERS[1], "Via1")).is_empty()
+
+
+def test_build_is_stable(built, row, tmp_path):
+    layout.build(["bl_buf"], row, tmp_path / "gds", tmp_path / "lef")
+    for master in MASTERS:
+        assert (tmp_path / "gds" / f"{master}.gds").read_bytes() == (built / "gds" / f"{master}.gds").read_bytes()
+        assert (tmp_path / "lef" / f"{master}.lef").read_text() == (built / "lef" / f"{master}.lef").read_text()
+
+
+# SIZES FROM THE SCHEMATIC
+
+def test_changed_schematic_moves_the_gates(built, row, tmp_path):
+    text = SCHEMATIC.read_text()
+    for device, key, value in (("XP5", "w", "0.615u"), ("XN2", "w", "0.445u"), ("XN5", "l", "0.795u")):
+        text = edit(text, device, key, value)
+    changed = tmp_path / "bl_buf_a.spice"
+    changed.write_text(text)
+    component = bl_buf.draw("bl_buf_a", row, schematic=changed)
+    gds = tmp_path / "bl_buf_a.gds"
+    layout._save_gds(component, gds)
+    moved = gate_sizes(gds, "bl_buf_a")
+    assert moved == schematic_sizes(changed, "bl_buf_a")
+    assert moved != gate_sizes(built / "gds" / "bl_buf_a.gds", "bl_buf_a")
+    assert (615, bl_buf.read("bl_buf_a", changed)[0][2].l) in moved[0]
+    assert region(gds, "bl_buf_a", "prBoundary").bbox().width() % row.site_width == 0
+
+
+@pytest.mark.parametrize(
+    "device, key, value, message",
+    [
+        ("XN1", "w", "0.145u", "outside"),
+        ("XN1", "w", "0.805u", "outside"),
+        ("XP1", "w", "1.005u", "outside"),
+        ("XP5", "l", "0.125u", "outside"),
+        ("XP5", "l", "1.005u", "outside"),
+        ("XN1", "w", "0.152u", "off the 5 nm grid"),
+        ("XN1", "w", "wide", "not a number"),
+        ("XN1", "ng", "2", "one finger"),
+    ],
+)
+def test_sizes_past_the_limits_fail(row, tmp_path, device, key, value, message):
+    text = SCHEMATIC.read_text()
+    path = tmp_path / "bl_buf_a.spice"
+    path.write_text(edit(text, device, key, value))
+    with pytest.raises(PairedrailError, match=message):
+        bl_buf.draw("bl_buf_a", row, schematic=path)
+
+
+def test_sizes_at_the_limits_draw(row, tmp_path):
+    text = SCHEMATIC.read_text()
+    for device in bl_buf.N_ORDER:
+        text = edit(text, device, "w", "0.8u")
+    for device in bl_buf.P_ORDER:
+        text = edit(text, device, "w", "1u")
+    text = edit(edit(text, "XP5", "l", "1u"), "XN6", "l", "0.13u")
+    text = edit(text, "XN1", "w", "0.15u")
+    path = tmp_path / "bl_buf_a.spice"
+    path.write_text(text)
+    gds = tmp_path / "bl_buf_a.gds"
+    layout._save_gds(bl_buf.draw("bl_buf_a", row, schematic=path), gds)
+    assert gate_sizes(gds, "bl_buf_a") == schematic_sizes(path, "bl_buf_a")
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda t: re.sub(r"^XP6 .*\n", "", t, flags=re.M), "has no XP6"),
+        (lambda t: t.replace(".ends", "XP7 X X_N PHI VDD sg13_lv_pmos w=0.2u l=0.5u\n.ends"), "draws no XP7"),
+        (lambda t: re.sub(r"^(XP1 .*?)sg13_lv_pmos", r"\1sg13_lv_nmos", t, flags=re.M), "XP1 is a sg13_lv_nmos"),
+        (lambda t: t.replace(".subckt bl_buf_a A A_N", ".subckt bl_buf_a A_N A"), "has ports"),
+        (lambda t: t.replace(".subckt bl_buf_a", ".subckt bl_buf_x"), "has no subcircuit bl_buf_a"),
+        (lambda t: re.sub(r"^(XP1 \S+ \S+) \S+ ", r"\1 ", t, flags=re.M), "d g s b"),
+        (lambda t: t.replace(".ends", "R1 X X_N 1k\n.ends"), "cannot read"),
+    ],
+)
+def test_garbled_schematics_fail(row, tmp_path, change, message):
+    path = tmp_path / "bl_buf_a.spice"
+    path.write_text(change(SCHEMATIC.read_text()))
+    with pytest.raises(PairedrailError, match=message):
+        bl_buf.draw("bl_buf_a", row, schematic=path)
+
+
+def test_missing_schematic_fails(row, tmp_path):
+    with pytest.raises(PairedrailError, match="cannot read schematic"):
+        bl_buf.draw("bl_buf_a", row, schematic=tmp_path / "absent.spice")
+
+
+def test_unequal_lengths_in_a_column_take_the_greater_in_both_orders():
+    pmos, nmos = bl_buf.read("bl_buf_a")
+    longer = {"XP5": 600, "XN5": 300}
+    swapped = {"XP5": 300, "XN5": 600}
+    results = []
+    for lengths in (longer, swapped):
+        p = [devices.Transistor(d.name, d.model, d.w, lengths.get(d.name, d.l)) for d in pmos]
+        n = [devices.Transistor(d.name, d.model, d.w, lengths.get(d.name, d.l)) for d in nmos]
+        results.append(bl_buf.columns(p, n))
+    assert results[0] == results[1]
+
+
+@pytest.mark.parametrize("widths, pad", [([150, 500], 300), ([500, 150], 300), ([400, 600], 400), ([600, 400], 400)])
+def test_pad_height_takes_the_narrower_gate(widths, pad):
+    assert devices.pad_height(widths) == pad
+
+
+def test_gap_is_the_same_in_both_orders():
+    assert devices.gap(300, 500) == devices.gap(500, 300) == 300
+    assert devices.gap(300, 300) == 180
+
+
+# TEMPLATE
+
+def test_case_row_reads():
+    row = layout.read_row(CASES / "row.yaml")
+    assert row.site_width == 480 and row.height == 3780
+    assert list(row.tracks) == ["VLL", "PHIB", "PHI", "VLH"]
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("garbled.yaml", "cannot read template"),
+        ("wrong_kit.yaml", "kit 'nokit'"),
+        ("no_tracks.yaml", "has no tracks.VLL"),
+        ("bad_number.yaml", "site.width is not a number"),
+        ("rail_off_edge.yaml", "rails must be centred"),
+        ("track_on_metal1.yaml", "track PHI is not on Metal2"),
+    ],
+)
+def test_bad_template_fails(name, message):
+    with pytest.raises(PairedrailError, match=message):
+        layout.read_row(CASES / name)
+
+
+def test_missing_template_fails_and_writes_nothing(tmp_path, capsys):
+    gds = tmp_path / "gds"
+    arguments = ["--template", str(tmp_path / "absent.yaml"), "--gds-dir", str(gds), "--lef-dir", str(tmp_path / "lef")]
+    status = cli.main(["layout", "bl_buf", *arguments])
+    assert status == 2
+    assert "cannot read template" in capsys.readouterr().err
+    assert not gds.exists()
+
+
+# LEF WRITER
+
+def write_gds(path, shapes, texts):
+    """A one-cell GDS 'cell' with boxes and texts in nm by layer key."""
+    target = kdb.Layout()
+    target.dbu = 0.001
+    cell = target.create_cell("cell")
+    for key, box in shapes:
+        cell.shapes(target.layer(*layers.get(key))).insert(kdb.Box(*box))
+    for key, text, x, y in texts:
+        cell.shapes(target.layer(*layers.get(key))).insert(kdb.Text(text, x, y))
+    target.write(str(path))
+    return path
+
+
+BOUNDARY = ("prBoundary", (0, 0, 960, 3780))
+PIN_A = [("Metal1", (100, 1400, 400, 1900)), ("Metal1_pin", (100, 1400, 400, 1900))]
+
+
+def test_lef_of_a_small_cell(tmp_path):
+    gds = write_gds(tmp_path / "c.gds", [BOUNDARY, *PIN_A, ("Metal1", (600, 1000, 800, 2000))],
+                    [("Metal1_text", "A", 200, 1600)])
+    text = lef.abstract(gds, "cell", {"A": ("INPUT", "SIGNAL")}, "CoreSite")
+    size, sections = read_lef(text)
+    assert size == (960, 3780)
+    assert sections == {"A": {"Metal1": [[100, 1400, 400, 1900]]}, "OBS": {"Metal1": [[600, 1000, 800, 2000]]}}
+    assert text.startswith("# Generated by `pairedrail layout`")
+
+
+@pytest.mark.parametrize(
+    "shapes, texts, message",
+    [
+        ([BOUNDARY, PIN_A[0]], [], "no labelled pin for A"),
+        ([BOUNDARY, *PIN_A], [("Metal1_text", "B", 200, 1600)], "'B' on Metal1, which is no port"),
+        ([BOUNDARY, *PIN_A], [("Metal1_text", "A", 700, 1600)], "lies on no Metal1_pin"),
+        (
+            [BOUNDARY, *PIN_A, ("Metal1", (600, 1400, 800, 1900)), ("Metal1_pin", (600, 1400, 800, 1900))],
+            [("Metal1_text", "A", 200, 1600)],
+            "unlabelled",
+        ),
+        ([BOUNDARY, ("Metal1_pin", (100, 1400, 400, 1900))], [("Metal1_text", "A", 200, 1600)], "off Metal1"),
+        ([*PIN_A], [("Metal1_text", "A", 200, 1600)], "no prBoundary"),
+        ([("prBoundary", (10, 0, 960, 3780)), *PIN_A], [("Metal1_text", "A", 200, 1600)], "not 0 0"),
+    ],
+)
+def test_lef_of_a_broken_cell_fails(tmp_path, shapes, texts, message):
+    gds = write_gds(tmp_path / "c.gds", shapes, texts)
+    with pytest.raises(PairedrailError, match=message):
+        lef.abstract(gds, "cell", {"A": ("INPUT", "SIGNAL")}, "CoreSite")
+
+
+def test_lef_of_a_missing_or_garbled_layout_fails(tmp_path):
+    with pytest.raises(PairedrailError, match="cannot read layout"):
+        lef.abstract(tmp_path / "absent.gds", "cell", {}, "CoreSite")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"\xff" * 10)
+    with pytest.raises(PairedrailError, match="cannot read layout"):
+        lef.abstract(garbled, "cell", {}, "CoreSite")
+    other = write_gds(tmp_path / "other.gds", [BOUNDARY], [])
+    with pytest.raises(PairedrailError, match="has no cell bl_buf_a"):
+        lef.abstract(other, "bl_buf_a", {}, "CoreSite")
+
+
+# KIT RULES
+
+def test_rules_are_the_kits():
+    deck = kit.kit_file("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
+    values = json.loads(deck.read_text())["drc_rules"]
+    for name, nm in devices.RULES.items():
+        assert round(float(values[name]) * 1000) == nm, name
