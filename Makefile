@@ -7,11 +7,13 @@ PAIREDRAIL := $(PYTHON) -m pairedrail.cli
 CELLS ?= bl_buf
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
+export UV_SYSTEM_CERTS ?= true
 
 .PHONY: venv template vth layout build check test signoff clean
 
 venv: $(VENV)/.done
 
+# uv reads the machine's certificate store, as pip does here
 $(VENV)/.done: pyproject.toml
 	command -v uv >/dev/null || python3 -m pip install -q uv
 	uv venv -q --allow-existing -p $(PY312) $(VENV)
