@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 PAIREDRAIL := $(PYTHON) -m pairedrail.cli
 CELLS ?= bl_buf
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export UV_SYSTEM_CERTS ?= true
 
 .PHONY: venv template vth layout build check test signoff clean
