@@ -61,6 +61,10 @@ class Transistor:
     model: str
     w: int  # nm
     l: int  # nm
+    d: str  # nets of the drain, gate, source and bulk
+    g: str
+    s: str
+    b: str
 
 
 # SCHEMATIC
@@ -98,7 +102,7 @@ def _lines(text):
 
 
 def read_subckt(path, name):
-    """Ports and transistors of subcircuit name in a SPICE file; sizes in nm."""
+    """Ports and transistors of subcircuit name in a SPICE file; sizes in nm, nets in capitals."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -114,10 +118,12 @@ def read_subckt(path, name):
                 raise PairedrailError(f"{where}: .subckt without a name")
             inside = words[1] == name
             if inside:
-                ports = tuple(words[2:])
+                ports = tuple(word.upper() for word in words[2:])
         elif keyword == ".ends":
             inside = False
         elif inside and keyword.startswith("x"):
+            if words[0].upper() in parts:
+                raise PairedrailError(f"{where}: a second device named {words[0]}")
             parts[words[0].upper()] = _transistor(words, where)
         elif inside:
             raise PairedrailError(f"{where}: cannot read '{line}' (only X lines of sg13_lv_nmos and sg13_lv_pmos)")
@@ -155,7 +161,8 @@ def _transistor(words, where):
         raise PairedrailError(
             f"{where}: {words[0]} l={l / 1000:g}u is outside {L_RANGE[0] / 1000:g}u to {L_RANGE[1] / 1000:g}u"
         )
-    return Transistor(words[0].upper(), model, w, l)
+    d, g, s, b = (net.upper() for net in fields[:4])
+    return Transistor(words[0].upper(), model, w, l, d, g, s, b)
 
 
 def _size(device, key, text, where):
@@ -164,6 +171,55 @@ def _size(device, key, text, where):
     if abs(nm - rounded) > 1e-3 or rounded % GRID:
         raise PairedrailError(f"{where}: {device} {key}={text} is off the {GRID} nm grid")
     return rounded
+
+
+def series_chains(parts, ports, where):
+    """Chains of transistors in series through nets that are no port.
+
+    Each chain is (first end, transistors from that end, last end), the ends being ports, in the order
+    in which parts reach them. A net that is no port must join exactly two transistors of one model by
+    their drains or sources.
+    """
+    ports = set(ports)
+    joined = {}
+    for part in parts:
+        if part.d == part.s:
+            raise PairedrailError(f"{where}: {part.name} has its drain and source on one net, {part.d}")
+        for role, net in (("gate", part.g), ("bulk", part.b)):
+            if net not in ports:
+                raise PairedrailError(f"{where}: the {role} of {part.name} is on {net}, which is no port")
+        for net in (part.d, part.s):
+            if net not in ports:
+                joined.setdefault(net, []).append(part)
+    for net, found in joined.items():
+        if len(found) != 2:
+            names = " ".join(part.name for part in found)
+            raise PairedrailError(
+                f"{where}: net {net} joins {names}; a net inside a stack joins exactly two transistors"
+            )
+        if found[0].model != found[1].model:
+            raise PairedrailError(f"{where}: net {net} joins {found[0].name} and {found[1].name} of two models")
+
+    chains, seen = [], set()
+    for part in parts:
+        if part.name in seen:
+            continue
+        start = part.d if part.d in ports else part.s if part.s in ports else None
+        if start is None:
+            continue
+        chain, net, current = [], start, part
+        while True:
+            chain.append(current)
+            seen.add(current.name)
+            net = current.s if current.d == net else current.d
+            if net in ports:
+                break
+            current = next(other for other in joined[net] if other is not current)
+        chains.append((start, chain, net))
+    loose = [part.name for part in parts if part.name not in seen]
+    if loose:
+        raise PairedrailError(f"{where}: {' '.join(loose)} reach no port through their stack")
+    return chains
 
 
 # DRAWING

@@ -107,10 +107,16 @@ def _save_gds(component, path):
     component.write_gds(path, with_metadata=False, save_options=options)
 
 
-def build(names, row, gds_dir, lef_dir):
-    """Draw every master that names asks for, then write its GDS and LEF; returns the files written."""
+def build(names, row, gds_dir, lef_dir, schematics=None):
+    """Draw every master that names asks for, then write its GDS and LEF; returns the files written.
+
+    schematics is a folder holding MASTER.spice for each master, in place of the cells' own.
+    """
     chosen = cells.resolve(names)
-    drawn = [(module, master, module.draw(master, row)) for module, master in chosen]
+    drawn = []
+    for module, master in chosen:
+        schematic = Path(schematics) / f"{master}.spice" if schematics else None
+        drawn.append((module, master, module.draw(master, row, schematic)))
     gds_dir, lef_dir = Path(gds_dir), Path(lef_dir)
     gds_dir.mkdir(parents=True, exist_ok=True)
     lef_dir.mkdir(parents=True, exist_ok=True)

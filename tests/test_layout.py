@@ -1,5 +1,7 @@
 import json
 import re
+import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -13,6 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "layout"
 TEMPLATE = kit.ROOT / "template.yaml"
 SCHEMATIC = kit.ROOT / "cells" / "bl_buf" / "bl_buf_a.spice"
 MASTERS = ("bl_buf_a", "bl_buf_b")
+STACKS = ("stack2", "stack3", "mixed", "clocked", "clocked_mixed")
 
 
 # HELPERS
@@ -29,6 +32,14 @@ def built(row, tmp_path_factory):
     return folder
 
 
+@pytest.fixture(scope="module")
+def stacked(row, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stacked")
+    for case in STACKS:
+        layout.build(["bl_buf"], row, folder / case / "gds", folder / case / "lef", schematics=CASES / case)
+    return folder
+
+
 def region(gds, name, key):
     layout_, cell = lef.read_cell(gds, name)
     index = layout_.find_layer(*layers.get(key))
@@ -42,6 +53,17 @@ def gate_sizes(gds, name):
     found = []
     for kind in (gates & well, gates - well):
         found.append(sorted((p.bbox().height(), p.bbox().width()) for p in kind.each()))
+    return found
+
+
+def strip_order(gds, name):
+    """(w, l) in nm of the PMOS and the NMOS gates, left to right."""
+    gates = region(gds, name, "Activ") & region(gds, name, "GatPoly")
+    well = region(gds, name, "NWell")
+    found = []
+    for kind in (gates & well, gates - well):
+        boxes = sorted((p.bbox() for p in kind.each()), key=lambda box: box.left)
+        found.append([(box.height(), box.width()) for box in boxes])
     return found
 
 
@@ -168,7 +190,7 @@ def test_changed_schematic_moves_the_gates(built, row, tmp_path):
     moved = gate_sizes(gds, "bl_buf_a")
     assert moved == schematic_sizes(changed, "bl_buf_a")
     assert moved != gate_sizes(built / "gds" / "bl_buf_a.gds", "bl_buf_a")
-    assert (615, bl_buf.read("bl_buf_a", changed)[0][2].l) in moved[0]
+    assert (615, bl_buf.read("bl_buf_a", changed)[2][0][0].l) in moved[0]
     assert region(gds, "bl_buf_a", "prBoundary").bbox().width() % row.site_width == 0
 
 
@@ -195,9 +217,9 @@ def test_sizes_past_the_limits_fail(row, tmp_path, device, key, value, message):
 
 def test_sizes_at_the_limits_draw(row, tmp_path):
     text = SCHEMATIC.read_text()
-    for device in bl_buf.N_ORDER:
+    for device in ("XN1", "XN2", "XN3", "XN4", "XN5", "XN6"):
         text = edit(text, device, "w", "0.8u")
-    for device in bl_buf.P_ORDER:
+    for device in ("XP1", "XP2", "XP3", "XP4", "XP5", "XP6"):
         text = edit(text, device, "w", "1u")
     text = edit(edit(text, "XP5", "l", "1u"), "XN6", "l", "0.13u")
     text = edit(text, "XN1", "w", "0.15u")
@@ -211,9 +233,12 @@ def test_sizes_at_the_limits_draw(row, tmp_path):
 @pytest.mark.parametrize(
     "change, message",
     [
-        (lambda t: re.sub(r"^XP6 .*\n", "", t, flags=re.M), "has no XP6"),
-        (lambda t: t.replace(".ends", "XP7 X X_N PHI VDD sg13_lv_pmos w=0.2u l=0.5u\n.ends"), "draws no XP7"),
-        (lambda t: re.sub(r"^(XP1 .*?)sg13_lv_pmos", r"\1sg13_lv_nmos", t, flags=re.M), "XP1 is a sg13_lv_nmos"),
+        (lambda t: re.sub(r"^XP6 .*\n", "", t, flags=re.M), "no sg13_lv_pmos stack runs from X_N to PHI"),
+        (
+            lambda t: t.replace(".ends", "XP7 X X_N PHI VDD sg13_lv_pmos w=0.2u l=0.5u\n.ends"),
+            "two stacks run from X to PHI",
+        ),
+        (lambda t: re.sub(r"^(XP1 .*?)sg13_lv_pmos", r"\1sg13_lv_nmos", t, flags=re.M), "XP1 has its bulk on VDD"),
         (lambda t: t.replace(".subckt bl_buf_a A A_N", ".subckt bl_buf_a A_N A"), "has ports"),
         (lambda t: t.replace(".subckt bl_buf_a", ".subckt bl_buf_x"), "has no subcircuit bl_buf_a"),
         (lambda t: re.sub(r"^(XP1 \S+ \S+) \S+ ", r"\1 ", t, flags=re.M), "d g s b"),
@@ -233,15 +258,15 @@ def test_missing_schematic_fails(row, tmp_path):
 
 
 def test_unequal_lengths_in_a_column_take_the_greater_in_both_orders():
-    pmos, nmos = bl_buf.read("bl_buf_a")
-    longer = {"XP5": 600, "XN5": 300}
-    swapped = {"XP5": 300, "XN5": 600}
+    groups = bl_buf.read("bl_buf_a")
     results = []
-    for lengths in (longer, swapped):
-        p = [devices.Transistor(d.name, d.model, d.w, lengths.get(d.name, d.l)) for d in pmos]
-        n = [devices.Transistor(d.name, d.model, d.w, lengths.get(d.name, d.l)) for d in nmos]
-        results.append(bl_buf.columns(p, n))
+    for lengths in ({"XP5": 600, "XN5": 300}, {"XP5": 300, "XN5": 600}):
+        changed = [
+            tuple([replace(d, l=lengths.get(d.name, d.l)) for d in stack] for stack in group) for group in groups
+        ]
+        results.append(bl_buf.place(changed)[1:])
     assert results[0] == results[1]
+    assert results[0] != bl_buf.place(groups)[1:]
 
 
 @pytest.mark.parametrize("widths, pad", [([150, 500], 300), ([500, 150], 300), ([400, 600], 400), ([600, 400], 400)])
@@ -252,6 +277,224 @@ def test_pad_height_takes_the_narrower_gate(widths, pad):
 def test_gap_is_the_same_in_both_orders():
     assert devices.gap(300, 500) == devices.gap(500, 300) == 300
     assert devices.gap(300, 300) == 180
+
+
+# STACKS
+
+# (w, l) in nm of each strip's gates left to right, read off the case schematics
+ORDER = {
+    "stack2": (
+        [(650, 200), (1000, 130), (1000, 130), (400, 130), (400, 130), (1000, 130), (1000, 130), (650, 200)],
+        [(300, 250), (450, 300), (650, 130), (150, 130), (150, 130), (650, 130), (450, 300), (300, 250)],
+    ),
+    "clocked": (
+        [(650, 130), (1000, 130), (300, 130), (650, 130), (650, 130), (300, 130), (1000, 130), (650, 130)],
+        [(200, 250), (450, 300), (150, 130), (500, 130), (500, 130), (150, 130), (450, 300), (200, 250)],
+    ),
+    "mixed": (
+        [(650, 130), (1000, 130), (1000, 130), (400, 130), (1000, 130)]
+        + [(1000, 130), (400, 130), (1000, 130), (1000, 130), (650, 130)],
+        [(300, 200), (300, 200), (450, 300), (150, 130), (150, 130), (300, 130)]
+        + [(300, 130), (150, 130), (150, 130), (450, 300), (300, 200), (300, 200)],
+    ),
+}
+STACK2 = CASES / "stack2" / "bl_buf_a.spice"
+
+
+@pytest.mark.parametrize("master", MASTERS)
+@pytest.mark.parametrize("case", STACKS)
+def test_stacks_draw_the_schematics_sizes(stacked, row, case, master):
+    gds = stacked / case / "gds" / f"{master}.gds"
+    assert gate_sizes(gds, master) == schematic_sizes(CASES / case / f"{master}.spice", master)
+    size, _ = read_lef((stacked / case / "lef" / f"{master}.lef").read_text())
+    assert size[0] % row.site_width == 0
+
+
+@pytest.mark.parametrize("master", MASTERS)
+@pytest.mark.parametrize("case", sorted(ORDER))
+def test_stacks_keep_the_order_of_each_chain(stacked, case, master):
+    assert strip_order(stacked / case / "gds" / f"{master}.gds", master) == list(ORDER[case])
+
+
+@pytest.mark.parametrize("case", (*STACKS, None))
+def test_each_gate_net_is_one_piece_of_poly_with_one_contact(stacked, built, case):
+    # A_N, A, X_N, X, a header and a footer on each side, and the clocked PMOS and NMOS gates
+    folder = stacked / case if case else built
+    for master in MASTERS:
+        gds = folder / "gds" / f"{master}.gds"
+        pieces = list(region(gds, master, "GatPoly").each())
+        assert len(pieces) == (10 if case in ("clocked", "clocked_mixed") else 8), (case, master)
+        contacts = region(gds, master, "Cont")
+        for piece in pieces:
+            assert len(list((contacts & kdb.Region(piece)).each())) == 1, (case, master, piece.bbox())
+
+
+@pytest.mark.parametrize("case", STACKS)
+def test_stacked_masters_differ_only_in_the_clock_wiring(stacked, case):
+    a, b = (stacked / case / "gds" / f"{m}.gds" for m in MASTERS)
+    for key in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal2"):
+        assert (region(a, MASTERS[0], key) ^ region(b, MASTERS[1], key)).is_empty(), key
+
+
+def test_stacks_are_found_by_connectivity_not_by_name():
+    groups = bl_buf.read("bl_buf_a", CASES / "mixed" / "bl_buf_a.spice")
+    names = [([d.name for d in pmos], [d.name for d in nmos]) for pmos, nmos in groups]
+    assert names == [
+        (["XP1"], ["XN1B", "XN1"]),
+        (["XP2", "XP2B"], ["XN2"]),
+        (["XP5", "XP5B"], ["XN5", "XN5B", "XN5C"]),
+        ([], []),
+        ([], []),
+        (["XP6B", "XP6"], ["XN6C", "XN6B", "XN6"]),
+        (["XP3B", "XP3"], ["XN3"]),
+        (["XP4"], ["XN4", "XN4B"]),
+    ]
+    clocked = bl_buf.read("bl_buf_b", CASES / "clocked" / "bl_buf_b.spice")
+    names = [([d.name for d in pmos], [d.name for d in nmos]) for pmos, nmos in clocked]
+    assert names[2:6] == [(["XP5"], ["XN5"]), (["XP7"], ["XN7"]), (["XP8"], ["XN8"]), (["XP6"], ["XN6"])]
+
+
+def test_shorter_stacks_lean_towards_the_gate_contact():
+    columns = bl_buf.column_list(bl_buf.read("bl_buf_a", CASES / "mixed" / "bl_buf_a.spice"))
+    slots = [(c.group, c.pmos.name if c.pmos else None, c.nmos.name if c.nmos else None) for c in columns]
+    assert slots[:4] == [(0, "XP1", "XN1B"), (0, None, "XN1"), (1, "XP2", None), (1, "XP2B", "XN2")]
+    assert slots[4:7] == [(2, None, "XN5"), (2, "XP5", "XN5B"), (2, "XP5B", "XN5C")]
+    assert slots[7:10] == [(5, "XP6B", "XN6C"), (5, "XP6", "XN6B"), (5, None, "XN6")]
+    assert slots[10:] == [(6, "XP3B", "XN3"), (6, "XP3", None), (7, None, "XN4"), (7, "XP4", "XN4B")]
+
+
+def test_a_clocked_cell_takes_its_right_footers_and_headers_apart():
+    groups = bl_buf.read("bl_buf_a", CASES / "mixed" / "bl_buf_a.spice")
+    clocked = list(groups)
+    clocked[3], clocked[4] = (groups[2][0][-1:], groups[2][1][-1:]), (groups[5][0][:1], groups[5][1][:1])
+    right = [(c.pmos.name if c.pmos else None, c.nmos.name if c.nmos else None)
+             for c in bl_buf.column_list(clocked) if c.group == 6]
+    assert right == [(None, "XN3"), ("XP3B", None), ("XP3", None)]
+
+
+def test_net_names_are_read_in_any_case(tmp_path):
+    text = STACK2.read_text()
+    lower = re.sub(r"^(X\w+) (.*?) (sg13)", lambda m: f"{m[1]} {m[2].lower()} {m[3]}", text, flags=re.M)
+    assert lower != text
+    path = tmp_path / "bl_buf_a.spice"
+    path.write_text(lower)
+    assert bl_buf.read("bl_buf_a", STACK2) == bl_buf.read("bl_buf_a", path)
+
+
+def swap(text, old, new):
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda t: swap(t, "XP5B P5 X_N PHI", "XP5B P5 X_N A"), "the stack XP5 XP5B runs from X to A"),
+        (
+            lambda t: swap(t, "XP5B P5 X_N PHI", "XP5B P5 X_N VLH"),
+            "two stacks run from VLH to X: XP1 XP2, and XP5 XP5B",
+        ),
+        (lambda t: swap(t, "XN5B N5 X_N PHIB", "XN5B N5 X_N PHI"), "runs from X to PHI; the layout draws sg13_lv_nmos"),
+        (
+            lambda t: swap(t, "XP5B P5 X_N PHI", "XP5B P5 PHIB PHI"),
+            "only one sg13_lv_pmos boost stack ends on devices gated by PHIB",
+        ),
+        (
+            lambda t: swap(t, "XP5 X X_N P5", "XP5 X PHIB P5"),
+            "has gates PHIB X_N; the layout draws gates X_N, then PHIB if any",
+        ),
+        (
+            lambda t: swap(swap(t, "XP1 N1 A_N", "XP1 N1 PHI"), "XP2 X PHI", "XP2 X A_N"),
+            "the stack XP1 XP2 from VLH to X has gates PHI A_N",
+        ),
+        (lambda t: swap(t, "XN2 X PHIB M1", "XN2 X A_N M1"), "has gates A_N A_N; the layout draws gates A_N"),
+        (
+            lambda t: swap(t, ".ends", "XP7 P5 X_N PHI VDD sg13_lv_pmos w=0.2u l=0.13u\n.ends"),
+            "net P5 joins XP5 XP5B XP7; a net inside",
+        ),
+        (lambda t: swap(t, "XP5B P5 X_N PHI", "XP5B P5 N1 PHI"), "the gate of XP5B is on N1, which is no port"),
+        (
+            lambda t: swap(swap(t, "XP5B P5 X_N", "XP5B N5 X_N"), "XN5B N5 X_N", "XN5B P5 X_N"),
+            "joins XP5 and XN5B of two models|joins XN5 and XP5B of two models",
+        ),
+        (
+            lambda t: swap(t, ".ends", "XP8 Q1 A Q2 VDD sg13_lv_pmos w=0.2u l=0.13u\n"
+                                       "XP9 Q2 A Q1 VDD sg13_lv_pmos w=0.2u l=0.13u\n.ends"),
+            "XP8 XP9 reach no port",
+        ),
+        (
+            lambda t: swap(t, ".ends", "XP8 X A X VDD sg13_lv_pmos w=0.2u l=0.13u\n.ends"),
+            "drain and source on one net, X",
+        ),
+        (lambda t: swap(t, ".ends", "xp1 X A X_N VDD sg13_lv_pmos w=0.2u l=0.13u\n.ends"), "a second device named xp1"),
+        (lambda t: swap(t, "XN5 X X_N N5 VSS", "XN5 X X_N N5 VDD"), "XN5 has its bulk on VDD"),
+        (lambda t: re.sub(r"^XN6B? .*\n", "", t, flags=re.M), "no sg13_lv_nmos stack runs from X_N to PHIB"),
+    ],
+)
+def test_stacks_the_layout_cannot_place_fail(row, tmp_path, change, message):
+    path = tmp_path / "bl_buf_a.spice"
+    path.write_text(change(STACK2.read_text()))
+    with pytest.raises(PairedrailError, match=message):
+        bl_buf.draw("bl_buf_a", row, schematic=path)
+
+
+CLOCKED = CASES / "clocked" / "bl_buf_a.spice"
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (
+            lambda t: swap(swap(t, "XN7 N5 PHI PHIB", "XN7 N5 X_N PHIB"), "XN8 N6 PHI PHIB", "XN8 N6 X PHIB"),
+            "only the sg13_lv_pmos boost stacks end on a clocked device",
+        ),
+        (
+            lambda t: swap(t, "XN8 N6 PHI PHIB", "XN8 N6 X PHIB"),
+            "only one sg13_lv_nmos boost stack ends on devices gated by PHI",
+        ),
+        (lambda t: edit(t, "XN7", "w", "0.545u"), "at most 0.54u wide"),
+        (lambda t: edit(t, "XN5", "w", "0.8u"), "at most 0.54u wide"),
+    ],
+)
+def test_clocked_stacks_the_layout_cannot_place_fail(row, tmp_path, change, message):
+    path = tmp_path / "bl_buf_a.spice"
+    path.write_text(change(CLOCKED.read_text()))
+    with pytest.raises(PairedrailError, match=message):
+        bl_buf.draw("bl_buf_a", row, schematic=path)
+
+
+def test_clocked_nmos_at_the_widest_draws(row, tmp_path):
+    text = CLOCKED.read_text()
+    for device in ("XN7", "XN8"):
+        text = edit(text, device, "w", "0.54u")
+    path = tmp_path / "bl_buf_a.spice"
+    path.write_text(text)
+    gds = tmp_path / "bl_buf_a.gds"
+    layout._save_gds(bl_buf.draw("bl_buf_a", row, schematic=path), gds)
+    assert gate_sizes(gds, "bl_buf_a") == schematic_sizes(path, "bl_buf_a")
+
+
+def test_a_bad_stack_writes_nothing(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for master in MASTERS:
+        (cells / f"{master}.spice").write_text((CASES / "stack2" / f"{master}.spice").read_text())
+    bad = cells / "bl_buf_b.spice"
+    bad.write_text(swap(bad.read_text(), "XN5B N5 X_N PHI", "XN5B N5 X_N A"))
+    row = layout.read_row(TEMPLATE)
+    with pytest.raises(PairedrailError, match="runs from X to A"):
+        layout.build(["bl_buf"], row, tmp_path / "gds", tmp_path / "lef", schematics=cells)
+    assert not (tmp_path / "gds").exists() and not (tmp_path / "lef").exists()
+
+
+# FAULT
+
+def test_the_fault_patch_applies():
+    patch = kit.ROOT / "tests" / "faults" / "bl_buf_cut_boost_gate.patch"
+    result = subprocess.run(
+        ["patch", "-p1", "--dry-run", "-d", str(kit.ROOT), "-i", str(patch)], capture_output=True, text=True
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
 
 
 # TEMPLATE
