@@ -13,7 +13,8 @@ from pairedrail.errors import PairedrailError
 
 CASES = Path(__file__).resolve().parent / "cases" / "layout"
 TEMPLATE = kit.ROOT / "template.yaml"
-SCHEMATIC = kit.ROOT / "cells" / "bl_buf" / "bl_buf_a.spice"
+# the plain cross-coupled pair, which the edits below assume
+PLAIN = CASES / "plain" / "bl_buf_a.spice"
 MASTERS = ("bl_buf_a", "bl_buf_b")
 STACKS = ("stack2", "stack3", "mixed", "clocked", "clocked_mixed")
 
@@ -179,7 +180,7 @@ def test_build_is_stable(built, row, tmp_path):
 # SIZES FROM THE SCHEMATIC
 
 def test_changed_schematic_moves_the_gates(built, row, tmp_path):
-    text = SCHEMATIC.read_text()
+    text = PLAIN.read_text()
     for device, key, value in (("XP5", "w", "0.615u"), ("XN2", "w", "0.445u"), ("XN5", "l", "0.795u")):
         text = edit(text, device, key, value)
     changed = tmp_path / "bl_buf_a.spice"
@@ -208,7 +209,7 @@ def test_changed_schematic_moves_the_gates(built, row, tmp_path):
     ],
 )
 def test_sizes_past_the_limits_fail(row, tmp_path, device, key, value, message):
-    text = SCHEMATIC.read_text()
+    text = PLAIN.read_text()
     path = tmp_path / "bl_buf_a.spice"
     path.write_text(edit(text, device, key, value))
     with pytest.raises(PairedrailError, match=message):
@@ -216,7 +217,7 @@ def test_sizes_past_the_limits_fail(row, tmp_path, device, key, value, message):
 
 
 def test_sizes_at_the_limits_draw(row, tmp_path):
-    text = SCHEMATIC.read_text()
+    text = PLAIN.read_text()
     for device in ("XN1", "XN2", "XN3", "XN4", "XN5", "XN6"):
         text = edit(text, device, "w", "0.8u")
     for device in ("XP1", "XP2", "XP3", "XP4", "XP5", "XP6"):
@@ -247,7 +248,7 @@ def test_sizes_at_the_limits_draw(row, tmp_path):
 )
 def test_garbled_schematics_fail(row, tmp_path, change, message):
     path = tmp_path / "bl_buf_a.spice"
-    path.write_text(change(SCHEMATIC.read_text()))
+    path.write_text(change(PLAIN.read_text()))
     with pytest.raises(PairedrailError, match=message):
         bl_buf.draw("bl_buf_a", row, schematic=path)
 
@@ -323,7 +324,10 @@ def test_each_gate_net_is_one_piece_of_poly_with_one_contact(stacked, built, cas
     for master in MASTERS:
         gds = folder / "gds" / f"{master}.gds"
         pieces = list(region(gds, master, "GatPoly").each())
-        assert len(pieces) == (10 if case in ("clocked", "clocked_mixed") else 8), (case, master)
+        schematic = (CASES / case if case else bl_buf.SCHEMATICS) / f"{master}.spice"
+        _, parts = devices.read_subckt(schematic, master)
+        clocked = any({part.g, part.s} == {"PHI", "PHIB"} or {part.g, part.d} == {"PHI", "PHIB"} for part in parts.values())
+        assert len(pieces) == (10 if clocked else 8), (case, master)
         contacts = region(gds, master, "Cont")
         for piece in pieces:
             assert len(list((contacts & kdb.Region(piece)).each())) == 1, (case, master, piece.bbox())
