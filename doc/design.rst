@@ -4,34 +4,11 @@ Cell design
 The gate
 --------
 
-Every boost master has a Logic stage and a Boost stage (Energy-Efficient GHz-Class Charge-Recovery Logic, Section II-A). Each output rail of the Logic stage is a clocked static CMOS gate between vlh and vll. The header PMOS (gate on the master's own power-clock) and the footer NMOS (gate on the complement) sit next to the output, so that the Logic devices are cut off from the output while the Boost stage drives it. The Boost stage is a cross-coupled inverter pair on X and X_N, with its PMOS sources on the master's power-clock and its NMOS sources on the complement.
+Every boost master has a Logic stage and a Boost stage (Energy-Efficient GHz-Class Charge-Recovery Logic, Section II-A). Each output rail of the Logic stage is a clocked static CMOS gate between vlh and vll. The header PMOS (gate on the master's own power-clock) and the footer NMOS (gate on the complement) sit next to the output, so that the Logic devices are cut off from the output while the Boost stage drives it.
 
-.. list-table:: bl_buf_a devices (cells/bl_buf/bl_buf_a.spice)
-   :header-rows: 1
+The Boost stage is a cross-coupled pair on X and X_N whose PMOS reach the master's power-clock and whose NMOS reach the complement. Unlike the paper's pair, each cross-coupled device reaches its clock through a series device gated by the other clock. With vlh - vll equal to the threshold, a plain pair conducts at threshold through every held Logic phase, and the kit's lv NMOS leaks more as its channel grows, so no single NMOS meets the limit of 100 nA per cell. The series device turns on as its clock passes vlh, where a plain pair starts to boost, and is firmly off while the Logic stage holds the outputs. doc/sizing.rst gives the devices, their sizes and the variants that were tried.
 
-   * - Device
-     - Role
-     - Drain, gate, source
-   * - XP1, XN1
-     - Logic devices of rail X
-     - N1 A_N VLH, M1 A_N VLL
-   * - XP2, XN2
-     - header and footer of rail X
-     - X PHI N1, X PHIB M1
-   * - XP4, XN4
-     - Logic devices of rail X_N
-     - N2 A VLH, M2 A VLL
-   * - XP3, XN3
-     - header and footer of rail X_N
-     - X_N PHI N2, X_N PHIB M2
-   * - XP5, XP6
-     - Boost PMOS
-     - X X_N PHI, X_N X PHI
-   * - XN5, XN6
-     - Boost NMOS
-     - X X_N PHIB, X_N X PHIB
-
-bl_buf_b has the same devices with PHI and PHIB exchanged. doc/sizing.rst gives the sizes and the benches behind them.
+bl_buf_b has the same devices with PHI and PHIB exchanged.
 
 Phases
 ------

@@ -42,7 +42,7 @@ Review findings
      - Thread setting and step times: step 1. Transient count: characterisation.
    * - R6
      - medium
-     - A limit of 100 nA per cell at tt on the Boost pair's static current, a bias bench, longer Boost channels, Liberty leakage with `when` on PHI.
+     - A limit of 100 nA per cell at tt on the Boost pair's static current, a bias bench, Liberty leakage with `when` on PHI. Longer Boost channels do not serve, because the kit's lv NMOS leaks more as its channel grows, so each cross-coupled device reaches its clock through a series device gated by the other clock (doc/sizing.rst).
      - benches/bias.sp as a signoff bench on the extracted bl_buf_a and bl_buf_b, binding at tt and printed at ss. signoff's arcs check judges the leakage once Liberty exists.
      - Bias bench: step 1. Leakage states: characterisation.
    * - R7

@@ -30,6 +30,7 @@ Needed tools, all on the `chip` machine image: `signoff`, ngspice with the kit's
 
 ## Where we differ from the specification
 
+- The Boost stage is not the paper's plain cross-coupled pair. Each cross-coupled device reaches its power-clock through a series device gated by the other clock, which holds the static current of a held Logic phase far under the 100 nA limit. Longer Boost channels, which the plan allows for this, raise the current of the kit's lv NMOS instead of lowering it (doc/sizing.rst).
 - Straps run vertically on Metal4, landing through Metal3 pads in bl_tap. The specification names Metal3, which is horizontal in SG13G2 and would cut both pin-escape tracks of every row it crosses. template.yaml keeps both the strap layer and the specification's layer.
 - Characterisation runs one ngspice session per corner in each worker, with the cells shared among the workers, rather than one session per corner.
 - The specification defines the Logic supplies from "the" threshold of sg13_lv_nmos and sg13_lv_pmos. We take the mean of the two no-bias thresholds, so vlh and vll stay symmetric about VDD/2.
