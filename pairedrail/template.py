@@ -796,20 +796,28 @@ def _represent_list(dumper, value):
 _Dumper.add_representer(list, _represent_list)
 
 
-def write(template, out):
-    text = HEADER + yaml.dump(template, Dumper=_Dumper, sort_keys=False, default_flow_style=False, width=110)
-    if not out.parent.is_dir():
-        raise PairedrailError(f"folder {out.parent} does not exist")
-    mode = out.stat().st_mode & 0o777 if out.exists() else 0o644
-    handle, temporary = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.", suffix=".tmp")
+def dump(tree):
+    return yaml.dump(tree, Dumper=_Dumper, sort_keys=False, default_flow_style=False, width=110)
+
+
+def replace_file(path, text):
+    """Write text through a temporary file beside path, then rename it over path, keeping its mode."""
+    mode = path.stat().st_mode & 0o777 if path.exists() else 0o644
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
         os.chmod(temporary, mode)
-        os.replace(temporary, out)
+        os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+
+
+def write(template, out):
+    if not out.parent.is_dir():
+        raise PairedrailError(f"folder {out.parent} does not exist")
+    replace_file(out, HEADER + dump(template))
 
 
 def run(args):

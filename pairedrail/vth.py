@@ -1,12 +1,10 @@
-import os
 import shutil
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
-from . import kit, spice
+from . import kit, spice, template
 from .errors import PairedrailError
 
 BENCH = kit.ROOT / "benches" / "vth.sp"
@@ -249,19 +247,6 @@ def read_template(path, corners):
     return text, data
 
 
-class TemplateDumper(yaml.SafeDumper):
-    pass
-
-
-def _represent_list(dumper, value):
-    # lists of plain values in flow style, as pairedrail/template.py writes them
-    flow = not any(isinstance(item, (dict, list)) for item in value)
-    return dumper.represent_sequence("tag:yaml.org,2002:seq", value, flow_style=flow)
-
-
-TemplateDumper.add_representer(list, _represent_list)
-
-
 def write_template(path, text, data, results):
     """Write results into corners.<corner>, keeping the rest of the file and its opening comments."""
     path = Path(path)
@@ -276,15 +261,7 @@ def write_template(path, text, data, results):
         if not line.startswith("#"):
             break
         header.append(line)
-    body = yaml.dump(data, Dumper=TemplateDumper, sort_keys=False, default_flow_style=False, width=110)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write("".join(line + "\n" for line in header) + body)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    template.replace_file(path, "".join(line + "\n" for line in header) + template.dump(data))
 
 
 # COMMAND

@@ -1,10 +1,10 @@
 import argparse
-import os
 import subprocess
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
+
+from make_chain import write
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CONFIG = ROOT / "signoff" / "pairedrail.toml"
@@ -45,18 +45,6 @@ def configuration(name):
     except tomllib.TOMLDecodeError as error:
         fail(f"{CONFIG.relative_to(ROOT)} does not read as TOML: {error}")
     return text
-
-
-def write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 def main():
