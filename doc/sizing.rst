@@ -16,7 +16,7 @@ bl_buf keeps the Logic stage of doc/design.rst. Each output rail is a clocked CM
    * - XP1, XP4
      - Logic PMOS of rails X and X_N
      - N1 A_N VLH, N2 A VLH
-     - 0.65 / 0.13
+     - 1.00 / 0.13
    * - XP2, XP3
      - headers
      - X PHI N1, X_N PHI N2
@@ -24,11 +24,11 @@ bl_buf keeps the Logic stage of doc/design.rst. Each output rail is a clocked CM
    * - XN2, XN3
      - footers
      - X PHIB M1, X_N PHIB M2
-     - 0.45 / 0.30
+     - 0.60 / 0.30
    * - XN1, XN4
      - Logic NMOS of rails X and X_N
      - M1 A_N VLL, M2 A VLL
-     - 0.15 / 0.25
+     - 0.40 / 0.25
    * - XP5, XP6
      - Boost PMOS, cross-coupled
      - X X_N P5, X_N X P6
@@ -36,7 +36,7 @@ bl_buf keeps the Logic stage of doc/design.rst. Each output rail is a clocked CM
    * - XP7, XP8
      - series PMOS to the boost clock
      - P5 PHIB PHI, P6 PHIB PHI
-     - 0.65 / 0.13
+     - 1.00 / 0.13
    * - XN5, XN6
      - Boost NMOS, cross-coupled
      - X X_N N5, X_N X N6
@@ -44,7 +44,7 @@ bl_buf keeps the Logic stage of doc/design.rst. Each output rail is a clocked CM
    * - XN7, XN8
      - series NMOS to the complement clock
      - N5 PHI PHIB, N6 PHI PHIB
-     - 0.50 / 0.13
+     - 0.36 / 0.13
 
 bl_buf_b has the same devices and sizes with PHI and PHIB exchanged. Every device has one finger, every size lies on the 5 nm grid, and no NMOS is wider than 0.8 um or PMOS wider than 1.0 um. The PMOS strip reads XP1, XP2, XP5, XP7, XP8, XP6, XP3, XP4 from left to right, with the two series devices sharing the boost clock's diffusion, and the NMOS strip is the same with N in place of P. `pairedrail layout bl_buf --gds-dir build/sizing/gds --lef-dir build/sizing/lef` draws both masters 6.72 um wide (14 sites).
 
@@ -53,7 +53,7 @@ The footers and the Logic NMOS have longer channels on purpose. The lv NMOS of t
 Figures
 -------
 
-Every figure comes from a signoff run on the schematics with the corner parameters of template.yaml (vlh 0.826 V and vll 0.374 V at tt, vlh 0.7637 V and vll 0.3163 V at ss). `benches/sizing/variants.py final` runs `signoff sim` on a copy of signoff/pairedrail.toml with its own name and the swapped-phase bench added.
+Every figure in this table comes from a signoff run on the schematics with the corner parameters of template.yaml (vlh 0.826 V and vll 0.374 V at tt, vlh 0.7637 V and vll 0.3163 V at ss). The runs used `signoff sim COPY BENCH --schematic --corner CORNER`, where COPY is signoff/pairedrail.toml under a name of its own with the swapped-phase bench added, which is the copy that `benches/sizing/variants.py final` writes and runs.
 
 .. list-table:: bl_buf figures on the schematic
    :header-rows: 1
@@ -65,29 +65,63 @@ Every figure comes from a signoff run on the schematics with the corner paramete
    * - chain at 250 MHz, wrong or weak bits
      - 0
      - 0
-     - python3 benches/sizing/variants.py final --bench chain_buf
+     - signoff sim COPY chain_buf --schematic
    * - chain at 250 MHz, smallest swing at a Boost peak (VDD)
-     - 0.991
-     - 0.974
+     - 0.986
+     - 0.953
      - the same run
    * - chain, largest frequency (MHz)
-     - 500
+     - 550
      - 300
      - the same run
    * - Boost stage current in a held Logic phase, worst master and state (nA)
-     - 0.018
-     - 0.135
-     - python3 benches/sizing/variants.py final --bench bias
+     - 0.021
+     - 0.209
+     - signoff sim COPY bias --schematic
    * - of which from vlh into the low clock (nA)
-     - 0.0069
-     - 0.131
+     - 0.0074
+     - 0.204
      - the same run
    * - of which from the high clock into vll (nA)
-     - 0.0106
-     - 0.0039
+     - 0.0135
+     - 0.0046
      - the same run
 
-The specification's limits are 0.8 VDD of swing at every judged Boost peak at 250 MHz (tt and ss) and 100 nA of Boost current at tt. The chain at ss fails first at 350 MHz, so the binding frequency has one 50 MHz step of margin there. Extraction will add capacitance and take some of it.
+The specification's limits are 0.8 VDD of swing at every judged Boost peak at 250 MHz (tt and ss) and 100 nA of Boost current at tt. On the schematic the chain at ss fails first at 350 MHz. The extracted cells below keep 250 MHz at ss but lose that step.
+
+The extracted cell
+------------------
+
+signoff runs the chain and bias benches on the netlists that `signoff extract` writes, with the devices as drawn and every wiring capacitor. The first sizes (Logic PMOS 0.65 um, footers 0.45 um, Logic NMOS 0.15 um, series devices 0.65 um and 0.50 um) passed the chain on the schematic at 300 MHz at ss, but on the extracted cells the chain at ss had 92 wrong bits at 250 MHz. Two changes recover it.
+
+- The NMOS strip now sits only as high as its widest device, the clocked NMOS gates' contact under it and one contact row in each output wall require (pairedrail/cells/bl_buf.py, levels). The X link to the Boost gates on X runs just above that strip, so it drops from y 1.42 um to 1.24 um, and the space to the X_N link at y 1.76 um grows from 0.18 um to 0.36 um. The two links run in parallel across the middle of the cell, and their capacitor falls from 0.56 fF (bl_buf_a) to 0.31 fF in each master. The pins start at y 1.385 um, clear of the Via1 metal on the phib track. The second via of the Boost NMOS sources to the complement clock (bl_buf_a only) is left out where it would crowd the X link, and the bottom bar and lane h carry that clock.
+- The Logic devices are stronger (Logic PMOS 1.00 um, footers 0.60 um, Logic NMOS 0.40 um), and so are the series PMOS of the Boost stage (1.00 um). The series NMOS are 0.36 um wide, so that their gate contact under the strip holds it only 20 nm above the height that the 0.60 um footers need.
+
+The coupling between X and X_N counts double, because the two rails always move in opposite directions. On the old layout with the first sizes, the chain at ss had 92 wrong bits. Stronger Logic devices alone (Logic PMOS 0.85 um, footers 0.60 um, Logic NMOS 0.25 um) brought this to 35, and with Logic NMOS 0.40 / 0.30 um and Logic PMOS 1.00 um the chain passed 250 MHz with a smallest swing of 0.881 VDD. That old layout still failed 300 MHz (98 wrong bits), and 7 wrong bits remained there with the X to X_N capacitor removed from the netlist. On the present layout the chain at 300 MHz at ss still has 29 wrong bits with the X to X_N capacitor removed, and it passes only with every wiring capacitor removed (smallest swing 0.941 VDD), so the remaining limit is the sum of the cell's wiring (11.4 fF in bl_buf_a and 11.9 fF in bl_buf_b) and no single capacitor. These trials edited the extracted netlists and ran the signoff chain deck on them at one frequency.
+
+.. list-table:: bl_buf figures on the extracted cells
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - chain at 250 MHz, wrong or weak bits
+     - 0
+     - 0
+   * - chain at 250 MHz, smallest swing at a Boost peak (VDD)
+     - 0.980
+     - 0.908
+   * - chain, largest frequency (MHz)
+     - 450
+     - 250
+   * - Boost stage current in a held Logic phase, worst master and state (nA)
+     - 0.018
+     - 0.207
+   * - X to X_N wiring capacitor, each master (fF)
+     - 0.31
+     - 0.31
+
+The figures come from `signoff run COPY --only drc,lvs,pex,lef,original,abutment,rebuilt,spec -v`, with COPY the project's configuration under a name of its own, after `make layout`. drc, lvs, pex, lef, original, abutment and rebuilt pass for both masters, and so do the rows boost_static_current and fmax_bl_buf. The chain at ss fails at 300 MHz, and the same deck started at 275 MHz has 19 wrong bits there, so the binding frequency at ss has no margin in frequency after extraction. Its margin is in swing, 0.908 VDD against the limit of 0.8 VDD.
 
 Benches
 -------
@@ -110,8 +144,8 @@ Both benches were run once on a case that must fail.
      - Result
      - Command
    * - chain with stage 4 on swapped phases (benches/sizing/chain_buf_swapped.sp)
-     - 103 wrong bits, smallest swing -0.977 VDD at ss and -0.994 VDD at tt, fmax_mhz 0
-     - python3 benches/sizing/variants.py final --bench chain_buf_swapped
+     - 81 wrong bits at ss and 103 at tt, smallest swing -0.969 VDD at ss and -0.992 VDD at tt, fmax_mhz 0
+     - signoff sim COPY chain_buf_swapped --schematic
    * - bias bench on a plain Boost pair of minimum length (variant plain_min)
      - 263 nA at tt, over the 100 nA limit
      - python3 benches/sizing/variants.py plain_min --bench bias
@@ -178,8 +212,8 @@ A longer channel cuts the PMOS current but raises the NMOS current, so no single
      - 237, -0.817, 0
    * - final
      - cross-coupled devices with series devices on the complement clock
-     - 0.018
-     - 0, 0.974, 300
+     - 0.021
+     - 0, 0.953, 300
 
 The current comes from `python3 benches/sizing/variants.py NAME --bench bias --corner tt` and the chain from `python3 benches/sizing/variants.py NAME --bench chain_buf --corner ss`. The Logic sizes of each variant are in its files. stack2 meets both limits, but at 88 nA it is within 12 percent of the current limit and it has no frequency margin at ss. stack3n stays well under the limit and fails the chain.
 
@@ -188,5 +222,5 @@ The series device on the complement clock removes the trade. Its gate sees PHI -
 Open points
 -----------
 
-- The figures are on the schematic. The chain bench is a signoff bench, so signoff re-runs it on the extracted cells once they exist.
+- At ss the extracted chain passes 250 MHz and fails 275 MHz. More frequency margin needs less wiring capacitance on X and X_N in total, not only between them.
 - The benches use ideal sinusoidal sources without skew. The skew target is judged by the shmoo bench.

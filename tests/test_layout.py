@@ -478,6 +478,32 @@ def test_clocked_nmos_at_the_widest_draws(row, tmp_path):
     assert gate_sizes(gds, "bl_buf_a") == schematic_sizes(path, "bl_buf_a")
 
 
+def test_nmos_strip_sits_at_its_widest_device(row):
+    widest = bl_buf.levels(row, [800])
+    lower = bl_buf.levels(row, [600, 400], [360])
+    assert widest.n_top - bl_buf.levels(row, [400, 600]).n_top == 200
+    assert lower.low - lower.n_top == widest.low - widest.n_top
+    assert lower.high - lower.low == widest.high - widest.low + 180
+
+
+@pytest.mark.parametrize("nmos, clocked", [([400], [540]), ([150, 800], [150])])
+def test_clocked_contact_and_widest_device_each_hold_the_strip_up(row, nmos, clocked):
+    assert bl_buf.levels(row, nmos, clocked).n_top == bl_buf.levels(row, [800]).n_top
+
+
+def test_narrow_strip_keeps_a_contact_row_in_each_wall(row):
+    level = bl_buf.levels(row, [150])
+    assert level.n_top - level.n_keep[0] >= devices.CONTACT + devices.RULES["Cnt_c"]
+
+
+def test_pins_clear_the_via_metal_of_the_phib_track(row):
+    via_top = sum(row.tracks["PHIB"]) // 2 + devices.RULES["V1_a"] // 2 + devices.RULES["V1_c1"]
+    for nmos in ([150], [600], [800]):
+        level = bl_buf.levels(row, nmos)
+        assert level.pin[0] - via_top >= devices.RULES["M1_b"]
+        assert row.pin_band[0] <= level.pin[0] < level.pin[1] <= row.pin_band[1]
+
+
 def test_a_bad_stack_writes_nothing(tmp_path):
     cells = tmp_path / "cells"
     cells.mkdir()

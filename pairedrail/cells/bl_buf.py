@@ -40,6 +40,7 @@ END = RULES["M1_c1"]  # Metal1 end cap past a contact
 WIRE = RULES["M1_a"] // 2  # half a plain wire
 VIA = RULES["V1_a"] // 2 + RULES["V1_c"]  # half the Metal1 under a via
 SPACE = RULES["M1_b"]
+VIA_END = RULES["V1_a"] // 2 + RULES["V1_c1"]  # from a via's centre to the end of its Metal1
 POLY_HALF = devices.POLY_PAD // 2
 
 
@@ -60,15 +61,27 @@ class Levels:
     p_keep: tuple  # contact rows of the PMOS walls
 
 
-def levels(row):
+def levels(row, nmos=(), clocked=()):
+    """Levels for NMOS strip widths nmos, of which clocked take their gate contact under the strip; nm."""
     tie = devices.TIE_HEIGHT // 2
-    n_top = row.rail_centre("VSS") + tie + RULES["pSD_c1"] + RULES["pSD_j"] + W_MAX[NMOS]
+    base = row.rail_centre("VSS") + tie + RULES["pSD_c1"] + RULES["pSD_j"]
+    bottom_bar = (row.rails["VSS"][1] + RULES["M1_e"], row.rails["VSS"][1] + RULES["M1_e"] + RULES["M1_a"])
+
+    # The NMOS strip sits as low as its widest device, the clocked gates' contact and a contact row in
+    # each output wall allow, because every nm it drops parts the X link from the X_N link above it.
+    n_keep = bottom_bar[1] + SPACE + END
+    under = bottom_bar[0] + CONTACT + max(RULES["Cnt_d"] + RULES["Gat_d"], RULES["Cnt_e"])
+    floor = max(base + max(nmos, default=0), under + max(clocked, default=0), n_keep + CONTACT + RULES["Cnt_c"])
+    n_top = min(floor, base + W_MAX[NMOS])
+
+    # pins clear of the Via1 metal of the tracks under the band
+    vias = [_track_centre(y) + VIA_END for y in row.tracks.values() if y[1] <= row.pin_band[0]]
+    pin_floor = max(vias, default=row.pin_band[0]) + SPACE
     p_bottom = devices.NWELL_BOTTOM + RULES["NW_c"]
     low = n_top + RULES["Cnt_e"]
     high = p_bottom - RULES["Cnt_e"] - CONTACT
     if high - (low + CONTACT) < SPACE:
         raise PairedrailError("the row leaves no room for two wires between the strips")
-    bottom_bar = (row.rails["VSS"][1] + RULES["M1_e"], row.rails["VSS"][1] + RULES["M1_e"] + RULES["M1_a"])
     top_bar = (row.rails["VDD"][0] - RULES["M1_e"] - RULES["M1_a"], row.rails["VDD"][0] - RULES["M1_e"])
     header = p_bottom + W_MAX[PMOS] + RULES["Cnt_e"]
     if header + CONTACT > row.rails["VDD"][0] - SPACE or not top_bar[0] <= header <= top_bar[1]:
@@ -82,10 +95,14 @@ def levels(row):
         bottom_bar=bottom_bar,
         top_bar=top_bar,
         header=header,
-        pin=(n_top - RULES["Cnt_c"] + SPACE, p_bottom + RULES["Cnt_c"] - SPACE),
-        n_keep=(bottom_bar[1] + SPACE + END, n_top),
+        pin=(max(n_top - RULES["Cnt_c"] + SPACE, pin_floor), p_bottom + RULES["Cnt_c"] - SPACE),
+        n_keep=(n_keep, n_top),
         p_keep=(p_bottom, top_bar[0] - SPACE - END),
     )
+
+
+def _track_centre(y):
+    return sum(y) // 2 // devices.GRID * devices.GRID
 
 
 # SCHEMATIC
@@ -336,7 +353,9 @@ def place(groups):
 def draw(master, row, schematic=None):
     groups = read(master, schematic)
     boost, complement = MASTERS[master]
-    level = levels(row)
+    nmos = [device.w for _, stack in groups for device in stack]
+    clocked = [device.w for g in (3, 4) for device in groups[g][1]]
+    level = levels(row, nmos, clocked)
     if not row.pin_band[0] <= level.pin[0] < level.pin[1] <= row.pin_band[1]:
         raise PairedrailError("the pins between the strips do not fit in the template's pin band")
     columns, at, x, least = place(groups)
@@ -435,10 +454,15 @@ def draw(master, row, schematic=None):
     devices.poly_contact(d, x["gate_x"], level.low)
 
     # supplies
-    tracks = {name: sum(row.tracks[name]) // 2 // devices.GRID * devices.GRID for name in row.tracks}
+    tracks = {name: _track_centre(y) for name, y in row.tracks.items()}
     for column in ("c0", "c6"):
         _column_up(d, x[column], p_rows[column], _via(d, x[column], tracks["VLH"])[1])
-        _column_down(d, x[column], n_rows[column], _via(d, x[column], tracks["VLL"])[0])
+        via = _via(d, x[column], tracks["VLL"])
+        _column_down(d, x[column], n_rows[column], via[0])
+        first = n_rows[column][0]
+        if first[0] - via[1] < SPACE:
+            # a low strip leaves a notch between the via's metal and the first contact row; fill it
+            d.box("Metal1", x[column] - VIA, via[0], x[column] + VIA, first[1])
 
     # outputs: a wall through the band from each strip, crossed over to the other rail's boost gate
     for column, gate, y in (("c2", "gate_x", level.low), ("c4", "gate_xn", level.high)):
@@ -471,10 +495,10 @@ def draw(master, row, schematic=None):
         d.box("Metal1", x["clock_right"] - WIRE, level.bottom_bar[0], x["clock_right"] + WIRE, footer_top)
 
     # Where each clock's track lies over its own strip (the _a master), the boost sources take a
-    # second via of their own.
+    # second via of their own, except where the via's metal would crowd the X link above a low strip.
     if tracks[boost] > level.p_bottom:
         _via(d, x["c3"], tracks[boost])
-    if tracks[complement] < level.n_top:
+    if tracks[complement] < level.n_top and tracks[complement] + VIA_END + SPACE <= level.low:
         _via(d, x["c3"], tracks[complement])
 
     # inputs
