@@ -92,11 +92,11 @@ These four cases came from reading the plan and its specification, with nothing 
    * - S1
      - Static timing passes a boost stage whose routed load is too large to settle before its Boost phase, because the scalar setup ignores output load and the stage's output is its own storage node.
      - Each boost output carries a max_capacitance taken from 250 MHz sinusoidal cascades of extracted cells at tt and ss, setup is measured at that load, and the block fails if a routed rail exceeds it.
-     - Characterisation writes max_capacitance and the block check reads it. Both stand in signoff/pending.
+     - Characterisation writes max_capacitance and the block check reads it. Both stand in signoff/pending. The bl_buf chain showed how little load a stage can take at ss. Its first layout passed 250 MHz on the schematic and failed it after extraction (92 wrong bits), and one 0.56 fF coupling between X and X_N made most of the difference (doc/sizing.rst, The extracted cell).
    * - S2
      - Only the ring judges 250 MHz, so a cell other than bl_buf and bl_mux2 could ship that works only at a lower frequency, and the ring never changes the mux select once it circulates.
      - Every boost function has a binding largest-frequency row of at least 250 MHz at tt and ss, measured with every input, selects included, changing the output in the judged cycles.
-     - bl_buf's row runs on benches/chain_buf.sp. The rows of the other functions stand in signoff/pending until their benches exist.
+     - bl_buf's row runs on benches/chain_buf.sp with the extracted cells and passes at tt (450 MHz) and ss (250 MHz). The rows of the other functions stand in signoff/pending until their benches exist.
    * - S3
      - The phase suffix of bl_ebufn could be read as the boost masters' (open while PHI is low) or as its driver's (open while the driver boosts), and the two readings pass every listed check when mixed.
      - bl_ebufn_a takes an _a driver and its latch is open while PHI is high (enable PHI); bl_ebufn_b likewise with PHIB. A netlist check of driver and receiver phases comes with the block.
