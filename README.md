@@ -19,6 +19,10 @@ Needed tools, all on the `chip` machine image: `signoff`, ngspice with the kit's
 
 `signoff` is the project's sign-off tool, and the last line of `signoff run signoff/pairedrail.toml` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. That list holds every cell, row, figure and fault of the plan that is not built or not met yet, and no release is cut while it holds a row.
 
+## Status
+
+bl_buf_a and bl_buf_b (6.72 um, 14 sites) are drawn, extracted and judged by `signoff run signoff/pairedrail.toml`. drc, lvs, pex, lef, original, abutment and rebuilt pass for both masters. On the extracted cells the Boost stage draws 0.018 nA in a held Logic phase at tt (limit 100 nA), and the eight-stage bl_buf chain is right at every Boost peak up to 450 MHz at tt and 250 MHz at ss (binding 250 MHz). doc/sizing.rst gives the sizes and how they were found. Liberty, Verilog, the other cells, the ring, shmoo and energy benches and demo_busmux are not built yet, and signoff/pending lists each of them.
+
 ## Commands
 
 | Command | What it does |
