@@ -245,7 +245,8 @@ class Drawing:
     def component(self, name):
         import gdsfactory as gf
 
-        gf.gpdk.PDK.activate()
+        # gdsfactory needs an active PDK and would otherwise look for one named by $PDK
+        gf.Pdk(name="pairedrail").activate()
         if gf.kcl.layout.cell(name) is not None:
             gf.kcl[name].delete()
         component = gf.Component(name=name)
