@@ -224,3 +224,4 @@ Open points
 
 - At ss the extracted chain passes 250 MHz and fails 275 MHz. More frequency margin needs less wiring capacitance on X and X_N in total, not only between them.
 - The benches use ideal sinusoidal sources without skew. The skew target is judged by the shmoo bench.
+- The series devices add gate load on the power-clocks, and the wider Logic devices add input capacitance, so both count in the binding energy row against the kit's mux2 chain. The energy bench will measure them with returned charge counted.
