@@ -20,7 +20,8 @@ def load():
 
 def test_corner_parameters_follow_template():
     config, template = load()
-    corners = {corner["name"]: corner for corner in config["corner"]}
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
     assert set(corners) == set(template["corners"])
     for name, measured in template["corners"].items():
         corner = corners[name]
