@@ -1,11 +1,7 @@
-import os
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
-from . import cells, lef
+from . import cells, files, lef, template
 from .errors import PairedrailError
 from .kit import KIT
 
@@ -51,14 +47,7 @@ def _get(tree, path, *keys):
 
 def read_row(path):
     path = Path(path)
-    try:
-        tree = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise PairedrailError(f"cannot read template {path}: {error.strerror}") from error
-    except yaml.YAMLError as error:
-        raise PairedrailError(f"cannot read template {path}: {error}") from error
-    if not isinstance(tree, dict):
-        raise PairedrailError(f"{path} is not a template")
+    _, tree = template.load(path)
     kit = _get(tree, path, "kit")
     if kit != KIT:
         raise PairedrailError(f"{path} is for kit '{kit}'; the cells are drawn for {KIT}")
@@ -81,21 +70,6 @@ def read_row(path):
     if row.site_width <= 0 or row.rail_centre("VSS") != 0 or row.rail_centre("VDD") != row.height:
         raise PairedrailError(f"{path}: the rails must be centred on the row's edges at 0 and the site height")
     return row
-
-
-def _write(path, write):
-    """Write through a temporary file beside path, then rename it into place."""
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=path.suffix, dir=path.parent)
-    os.close(handle)
-    try:
-        write(Path(temporary))
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(temporary, 0o666 & ~umask)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 def _save_gds(component, path):
@@ -123,10 +97,10 @@ def build(names, row, gds_dir, lef_dir, schematics=None):
     written = []
     for module, master, component in drawn:
         gds = gds_dir / f"{master}.gds"
-        _write(gds, lambda temporary: _save_gds(component, temporary))
+        files.replace(gds, lambda temporary: _save_gds(component, temporary))
         text = lef.abstract(gds, master, module.PINS, row.site)
         abstract = lef_dir / f"{master}.lef"
-        _write(abstract, lambda temporary: temporary.write_text(text))
+        files.replace(abstract, text)
         written += [gds, abstract]
     return written
 

@@ -1,3 +1,7 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
 import klayout.db as kdb
 
 from . import layers
@@ -136,3 +140,187 @@ def abstract(gds, name, pins, site):
         lines.append("  END\n")
     lines += [f"END {name}\n", "\nEND LIBRARY\n"]
     return "".join(lines)
+
+
+# READER
+
+@dataclass
+class Statement:
+    words: list
+    line: int
+
+
+@dataclass
+class Block:
+    kind: str
+    name: str
+    header: list  # words after the name on the opening line
+    line: int
+    statements: list
+    blocks: list
+
+    def find(self, keyword):
+        return [s for s in self.statements if s.words[0].upper() == keyword]
+
+    def children(self, kind):
+        return [b for b in self.blocks if b.kind == kind]
+
+
+# A NAMED block ends with END <name>, a KEYWORD block with END <keyword>, a BARE one with END
+NAMED, KEYWORD, BARE = "named", "keyword", "bare"
+OPENERS = {
+    "LIBRARY": {
+        "LAYER": NAMED, "VIA": NAMED, "VIARULE": NAMED, "SITE": NAMED, "MACRO": NAMED,
+        "NONDEFAULTRULE": NAMED, "UNITS": KEYWORD, "PROPERTYDEFINITIONS": KEYWORD, "SPACING": KEYWORD,
+    },
+    "MACRO": {"PIN": NAMED, "OBS": BARE},
+    "PIN": {"PORT": BARE},
+}
+
+
+def _tokens(text, path):
+    tokens = []
+    for number, line in enumerate(text.splitlines(), 1):
+        position = 0
+        while position < len(line):
+            char = line[position]
+            if char.isspace():
+                position += 1
+            elif char == "#":
+                break
+            elif char == '"':
+                end = line.find('"', position + 1)
+                if end < 0:
+                    raise PairedrailError(f"{path}:{number}: unterminated string")
+                tokens.append((line[position:end + 1], number))
+                position = end + 1
+            elif char == ";":
+                tokens.append((";", number))
+                position += 1
+            else:
+                end = position
+                while end < len(line) and not line[end].isspace() and line[end] not in ';#"':
+                    end += 1
+                tokens.append((line[position:end], number))
+                position = end
+    return tokens
+
+
+def _read_block(tokens, position, block, style, path):
+    openers = OPENERS.get(block.kind, {})
+    while position < len(tokens):
+        word, line = tokens[position]
+        upper = word.upper()
+
+        # end of this block
+        if upper == "END":
+            if style == BARE:
+                return position + 1
+            closing = tokens[position + 1][0] if position + 1 < len(tokens) else ""
+            if style is None and closing.upper() != "LIBRARY":
+                raise PairedrailError(f"{path}:{line}: END {closing} closes no open block")
+            if closing != block.name if style == NAMED else closing.upper() != block.kind:
+                raise PairedrailError(
+                    f"{path}:{line}: END {closing} does not close {block.kind} {block.name} of line {block.line}"
+                )
+            return position + 2
+
+        # nested block
+        if upper in openers:
+            child_style = openers[upper]
+            if child_style == NAMED:
+                if position + 1 >= len(tokens) or tokens[position + 1][1] != line:
+                    raise PairedrailError(f"{path}:{line}: {word} has no name")
+                name = tokens[position + 1][0]
+                position += 2
+                header = []
+                while position < len(tokens) and tokens[position][1] == line:
+                    header.append(tokens[position][0])
+                    position += 1
+                if ";" in header:
+                    raise PairedrailError(f"{path}:{line}: unexpected ';' after {word} {name}")
+                child = Block(upper, name, header, line, [], [])
+            else:
+                child = Block(upper, upper, [], line, [], [])
+                position += 1
+            position = _read_block(tokens, position, child, child_style, path)
+            block.blocks.append(child)
+            continue
+
+        # statement up to its semicolon
+        words = []
+        while True:
+            if position >= len(tokens) or tokens[position][0].upper() == "END":
+                raise PairedrailError(f"{path}:{line}: statement {word} has no ';'")
+            token = tokens[position][0]
+            position += 1
+            if token == ";":
+                break
+            words.append(token)
+        if not words:
+            raise PairedrailError(f"{path}:{line}: empty statement")
+        block.statements.append(Statement(words, line))
+
+    if style is not None:
+        raise PairedrailError(f"{path}: {block.kind} {block.name} of line {block.line} has no END")
+    return position
+
+
+def read_lef(path):
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PairedrailError(f"cannot read LEF {path}: {error}") from error
+    tokens = _tokens(text, path)
+    library = Block("LIBRARY", "LIBRARY", [], 1, [], [])
+    _read_block(tokens, 0, library, None, path)
+    if not library.statements and not library.blocks:
+        raise PairedrailError(f"{path}: no LEF content")
+    return library
+
+
+def number_in(word, statement, path):
+    try:
+        value = float(word)
+    except ValueError:
+        value = None
+    if value is None or not math.isfinite(value):
+        raise PairedrailError(f"{path}:{statement.line}: '{word}' is not a number in {' '.join(statement.words)}")
+    return value
+
+
+def one_statement(block, keyword, path):
+    found = block.find(keyword)
+    if len(found) != 1:
+        raise PairedrailError(f"{path}: {block.kind} {block.name} has {len(found)} {keyword} statements, not 1")
+    return found[0]
+
+
+def one_number(block, keyword, path):
+    statement = one_statement(block, keyword, path)
+    if len(statement.words) != 2:
+        raise PairedrailError(f"{path}:{statement.line}: {keyword} takes one value")
+    return number_in(statement.words[1], statement, path)
+
+
+def one_word(block, keyword, path):
+    statement = one_statement(block, keyword, path)
+    return statement.words[1].upper() if len(statement.words) > 1 else ""
+
+
+def rect_nm(statement, path):
+    words = statement.words[1:]
+    if len(words) == 6 and words[0].upper() == "MASK":
+        words = words[2:]
+    if len(words) != 4:
+        raise PairedrailError(f"{path}:{statement.line}: RECT takes four coordinates")
+    x1, y1, x2, y2 = (nm(number_in(w, statement, path)) for w in words)
+    return min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+def um(value):
+    return round(value / 1000, 4)

@@ -2,9 +2,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
-from . import kit, spice, template
+from . import files, kit, spice, template
 from .errors import PairedrailError
 
 BENCH = kit.ROOT / "benches" / "vth.sp"
@@ -219,29 +217,26 @@ def measure_corner(corner, folder, kit_name=kit.KIT, criterion=CRITERION):
 # TEMPLATE
 
 def read_template(path, corners):
+    """Text and tree of the template, whose corners must hold every key of the kit's table with its value."""
     path = Path(path)
     if not path.is_file():
         raise PairedrailError(f"{path} not found; run make template first")
-    try:
-        text = path.read_text()
-        data = yaml.safe_load(text)
-    except OSError as error:
-        raise PairedrailError(f"cannot read {path}: {error}") from error
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        where = f"line {mark.line + 1}, column {mark.column + 1}: " if mark else ""
-        problem = getattr(error, "problem", None) or str(error).splitlines()[0]
-        raise PairedrailError(f"cannot read {path}: {where}{problem}") from error
-    if not isinstance(data, dict) or not isinstance(data.get("corners"), dict):
+    text, data = template.load(path)
+    if not isinstance(data.get("corners"), dict):
         raise PairedrailError(f"{path} has no corners table; run make template first")
     for corner in corners:
         entry = data["corners"].get(corner.name)
         if not isinstance(entry, dict):
             raise PairedrailError(f"{path} has no corner '{corner.name}'; run make template first")
-        for key, value in (("vdd", corner.vdd), ("temp", corner.temp), ("mos_lib", corner.mos_lib)):
-            if key in entry and entry[key] != value:
+        for key in template.CORNER_KEYS:
+            expected = getattr(corner, key)
+            if key not in entry:
                 raise PairedrailError(
-                    f"{path} corner '{corner.name}' has {key} {entry[key]}, the kit table {value};"
+                    f"{path} corner '{corner.name}' has no {key}, the kit table {expected}; run make template first"
+                )
+            if entry[key] != expected:
+                raise PairedrailError(
+                    f"{path} corner '{corner.name}' has {key} {entry[key]}, the kit table {expected};"
                     " run make template first"
                 )
     return text, data
@@ -261,7 +256,7 @@ def write_template(path, text, data, results):
         if not line.startswith("#"):
             break
         header.append(line)
-    template.replace_file(path, "".join(line + "\n" for line in header) + template.dump(data))
+    files.replace(path, "".join(line + "\n" for line in header) + template.dump(data))
 
 
 # COMMAND

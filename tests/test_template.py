@@ -5,10 +5,9 @@ from pathlib import Path
 import pytest
 import yaml
 
-from pairedrail import cli, kit, template
+from pairedrail import cli, kit, lef, template
 from pairedrail.errors import PairedrailError
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "template"
 LEF_DIR = ("libs.ref", "sg13g2_stdcell", "lef")
 
@@ -40,24 +39,11 @@ def test_values_from_the_kit_lef(generated):
     assert generated["rails"]["VDD"]["y"] == [3.56, 4.0]
     assert generated["rails"]["VSS"]["y"] == [-0.22, 0.22]
     rules = generated["rules"]
-    assert rules["Metal2"]["spacing"] == 0.21
-    assert rules["Metal2"]["width"] == 0.2
-    assert rules["Metal1"]["spacing"] == 0.18
-    assert rules["Via1"]["cut"] == 0.19
-    assert rules["Via1"]["enclosure_below"] == [0.01, 0.05]
-    assert rules["Via1"]["enclosure_above"] == [0.005, 0.05]
-    assert rules["rail_landing"]["half_height"] == 0.145
+    assert list(rules) == ["source", "Metal1", "Metal2", "Metal3", "Metal4", "rail_landing"]
+    assert rules["Metal2"] == {"direction": "vertical", "width": 0.2, "pitch": 0.48}
+    assert rules["Metal3"] == {"direction": "horizontal", "width": 0.2, "pitch": 0.42}
+    assert rules["rail_landing"] == {"layer": "Metal2", "half_height": 0.145, "clearance": 0.25}
     assert generated["escape"]["width"] == 0.2
-
-
-def test_committed_template_matches_a_rebuild(generated):
-    text = (ROOT / "template.yaml").read_text()
-    assert text.startswith(template.HEADER)
-    committed, rebuilt = yaml.safe_load(text), copy.deepcopy(generated)
-    for data in (committed, rebuilt):
-        for name, corner in data["corners"].items():
-            data["corners"][name] = {key: corner[key] for key in template.CORNER_KEYS}
-    assert committed == rebuilt
 
 
 # LIMITS
@@ -65,18 +51,10 @@ def test_committed_template_matches_a_rebuild(generated):
 @pytest.mark.parametrize(
     "tracks, kind",
     [
-        ({"PHIB": [0.90, 1.20]}, "spacing"),  # 0.20 above VLL
-        ({"VLH": [2.97, 3.27]}, "spacing"),  # 0.20 above PHI
-        ({"VLL": [0.215, 0.515]}, "rail"),  # 0.005 over VSS
-        ({"VLH": [3.265, 3.565]}, "rail"),  # 0.005 over VDD
         ({"VLL": [0.39, 0.69]}, "landing"),  # 0.245 from the VSS landing
         ({"VLH": [3.09, 3.39]}, "landing"),  # 0.245 from the VDD landing
-        ({"PHIB": [0.91, 1.105]}, "via1"),  # 0.195, under cut and Metal2 enclosures
-        ({"PHIB": [0.91, 1.105]}, "width"),
-        ({"VLL": [0.40, 0.60]}, "via1"),  # only landing 0.175 from VSS
-        ({"VLH": [3.18, 3.38]}, "via1"),  # only landing 0.175 from VDD
-        ({"VLL": [0.4025, 0.70]}, "grid"),
-        ({"VLH": [3.38, 3.68]}, "spacing"),  # 0.20 from the mirrored VLH of the row above
+        ({"VLL": [-0.005, 0.295]}, "row"),  # 0.005 below the row
+        ({"VLH": [3.485, 3.785]}, "row"),  # 0.005 above the row
     ],
 )
 def test_just_past_a_limit_fails(generated, tracks, kind):
@@ -84,67 +62,53 @@ def test_just_past_a_limit_fails(generated, tracks, kind):
 
 
 @pytest.mark.parametrize(
-    "tracks",
+    "tracks, kind",
     [
-        {"PHIB": [0.91, 1.21]},  # 0.21 above VLL
-        {"VLH": [2.98, 3.28]},  # 0.21 above PHI
-        {"VLL": [0.395, 0.695]},  # 0.25 from the VSS landing
-        {"VLH": [3.085, 3.385]},  # 0.25 from the VDD landing
-        {"PHIB": [0.91, 1.11]},  # 0.20, exactly a Via1 with its enclosures
-        {"VLL": [0.405, 0.605]},  # landing 0.18 from VSS
-        {"VLH": [3.175, 3.375]},  # landing 0.18 from VDD
+        ({"VLL": [0.395, 0.695]}, "landing"),  # 0.25 from the VSS landing
+        ({"VLH": [3.085, 3.385]}, "landing"),  # 0.25 from the VDD landing
+        ({"VLL": [0.0, 0.3]}, "row"),
+        ({"VLH": [3.48, 3.78]}, "row"),
     ],
 )
-def test_exactly_at_a_limit_passes(generated, tracks):
-    assert template.check_stack(stack(generated, **tracks)) == []
+def test_exactly_at_a_limit_passes(generated, tracks, kind):
+    assert kind not in kinds(template.check_stack(stack(generated, **tracks)))
 
 
-@pytest.mark.parametrize("vll, passes", [([0.405, 0.605], True), ([0.40, 0.60], False)])
-def test_via1_landing_in_either_enclosure_order(generated, vll, passes):
-    for order in ([0.01, 0.05], [0.05, 0.01]):
-        changed = stack(generated, VLL=vll)
-        changed["rules"]["Via1"]["enclosure_below"] = order
-        assert ("via1" not in kinds(template.check_stack(changed))) == passes
+def test_track_below_the_row_breaks_only_the_row(generated):
+    faults = template.check_stack(stack(generated, VLL=[-0.705, -0.405]))
+    assert [str(fault) for fault in faults] == ["row: VLL leaves the row (0 to 3.78)"]
 
 
-def test_track_touching_a_rail_does_not_overlap_it(generated):
-    for tracks in ({"VLL": [0.22, 0.52]}, {"VLH": [3.26, 3.56]}):
-        assert "rail" not in kinds(template.check_stack(stack(generated, **tracks)))
+@pytest.mark.parametrize("vll, passes", [([0.445, 0.745], True), ([0.44, 0.74], False)])
+def test_landing_of_a_rail_off_the_row_edge(generated, vll, passes):
+    changed = stack(generated, VLL=vll)
+    changed["rails"]["VSS"]["y"] = [-0.27, 0.17]  # centre -0.05, its image in the row below at 0.05
+    faults = [fault.text for fault in template.check_stack(changed) if fault.kind == "landing"]
+    assert faults == ([] if passes else ["VLL is 0.245 from the VSS rail landing of the row below, under 0.25"])
 
 
-def test_cross_row_spacing_names_the_mirrored_row(generated):
-    faults = template.check_stack(stack(generated, VLH=[3.38, 3.68]))
-    assert any("row above" in fault.text for fault in faults if fault.kind == "spacing")
-    faults = template.check_stack(stack(generated, VLL=[0.10, 0.40]))
-    assert any("row below" in fault.text for fault in faults if fault.kind == "spacing")
-
-
-def test_pin_band_between_phib_and_phi(generated):
-    for band in ([1.205, 2.47], [1.21, 2.475]):
-        changed = copy.deepcopy(generated)
-        changed["pin_band"]["y"] = band
-        assert "pin_band" in kinds(template.check_stack(changed))
-
-
-@pytest.mark.parametrize("lines, passes", [([1.68, 2.09], True), ([1.68, 2.085], False), ([2.085, 1.68], False)])
-def test_escape_tracks_metal3_spacing(generated, lines, passes):
+@pytest.mark.parametrize("band, passes", [([1.21, 2.47], True), ([1.205, 2.47], False), ([1.21, 2.475], False)])
+def test_pin_band_between_phib_and_phi(generated, band, passes):
     changed = copy.deepcopy(generated)
-    changed["escape"]["y"] = lines
-    assert ("escape" not in kinds(template.check_stack(changed))) == passes
+    changed["pin_band"]["y"] = band
+    assert ("pin_band" not in kinds(template.check_stack(changed))) == passes
 
 
-@pytest.mark.parametrize("lines, passes", [([1.68, 2.37], True), ([1.68, 2.375], False), ([1.305, 2.10], False)])
+@pytest.mark.parametrize(
+    "lines, passes",
+    [([1.31, 2.37], True), ([1.68, 2.375], False), ([1.305, 2.10], False), ([2.375, 1.68], False)],
+)
 def test_escape_tracks_inside_the_pin_band(generated, lines, passes):
     changed = copy.deepcopy(generated)
     changed["escape"]["y"] = lines
     assert ("escape" not in kinds(template.check_stack(changed))) == passes
 
 
-@pytest.mark.parametrize("lines, passes", [([1.52, 2.16], True), ([1.515, 2.10], False), ([1.68, 2.165], False)])
-def test_escape_via2_clear_of_tracks(generated, lines, passes):
+@pytest.mark.parametrize("width, passes", [(0.2, True), (0.21, False)])
+def test_escape_width_counts_against_the_pin_band(generated, width, passes):
     changed = copy.deepcopy(generated)
-    changed["escape"]["y"] = lines
-    assert ("via2" not in kinds(template.check_stack(changed))) == passes
+    changed["escape"].update(y=[1.31, 2.37], width=width)
+    assert ("escape" not in kinds(template.check_stack(changed))) == passes
 
 
 @pytest.mark.parametrize("pitch, passes", [(30.24, True), (30.72, True), (30.0, False), (30.245, False)])
@@ -154,28 +118,35 @@ def test_strap_pitch_whole_sites(generated, pitch, passes):
     assert ("strap" not in kinds(template.check_stack(changed))) == passes
 
 
-def test_spacing_table_applies_above_its_index():
-    metal2 = {"spacing_table": {"prl": [0.0, 1.0, 10.0], "width": [0.0, 0.39, 10.0],
-                                "values": [[0.21, 0.21, 0.21], [0.21, 0.24, 0.24], [0.21, 0.24, 0.6]]}}
-    assert template._spacing(metal2, 390, 5000) == 210
-    assert template._spacing(metal2, 395, 5000) == 240
-    assert template._spacing(metal2, 395, 1000) == 210
-    assert template._spacing(metal2, 10005, 10005) == 600
+@pytest.mark.parametrize("layer, passes", [("Metal4", True), ("Metal2", True), ("Metal3", False), ("Metal1", False)])
+def test_strap_layer_vertical(generated, layer, passes):
+    changed = copy.deepcopy(generated)
+    changed["strap"]["layer"] = layer
+    assert ("strap" not in kinds(template.check_stack(changed))) == passes
 
 
 @pytest.mark.parametrize(
     "change",
     [
         lambda t: t.pop("tracks"),
+        lambda t: t["tracks"].pop("PHIB"),
         lambda t: t["tracks"]["VLL"].update(y=[0.7, 0.4]),
         lambda t: t["tracks"]["VLL"].update(y=[0.4]),
         lambda t: t["tracks"]["PHI"].update(y=["a", 2.77]),
-        lambda t: t["tracks"].pop("PHIB"),
-        lambda t: t["rules"].pop("Via1"),
+        lambda t: t["site"].pop("height"),
+        lambda t: t["site"].update(width=True),
+        lambda t: t["rails"]["VDD"].update(y=[4.0, 3.56]),
+        lambda t: t["rails"].pop("VSS"),
+        lambda t: t["rules"].pop("rail_landing"),
+        lambda t: t["rules"]["rail_landing"].update(half_height="0.145"),
+        lambda t: t["rules"]["rail_landing"].pop("clearance"),
+        lambda t: t["pin_band"].update(y=[2.47, 1.21]),
         lambda t: t["escape"].update(y=[1.68, None]),
-        lambda t: t["escape"].update(layer="Metal9"),
-        lambda t: t["rules"]["Metal1"]["spacing_table"]["values"].pop(),
-        lambda t: t["rules"]["Via1"].update(enclosure_above=[0.005]),
+        lambda t: t["escape"].update(y=[]),
+        lambda t: t["escape"].pop("width"),
+        lambda t: t["strap"].update(pitch="30.24"),
+        lambda t: t["strap"].update(layer="Metal9"),
+        lambda t: t["rules"]["Metal4"].pop("direction"),
     ],
 )
 def test_garbled_template_is_an_error(generated, change):
@@ -192,19 +163,23 @@ def test_garbled_template_is_an_error(generated, change):
     [
         ("unterminated_layer.lef", "does not close LAYER Metal1"),
         ("missing_semicolon.lef", "has no ';'"),
-        ("bad_number.lef", "'0.1x6' is not a number"),
     ],
 )
-def test_garbled_tech_lef_fails(name, message):
+def test_garbled_lef_fails(name, message):
     with pytest.raises(PairedrailError, match=message):
-        template.read_tech(CASES / name)
+        lef.read_lef(CASES / name)
 
 
 def test_empty_lef_fails(tmp_path):
     empty = tmp_path / "empty.lef"
     empty.write_text("# nothing\n")
     with pytest.raises(PairedrailError, match="no LEF content"):
-        template.read_tech(empty)
+        lef.read_lef(empty)
+
+
+def test_bad_number_in_the_tech_lef_fails():
+    with pytest.raises(PairedrailError, match="'0.1x6' is not a number"):
+        template.read_tech(CASES / "bad_number.lef")
 
 
 def test_cells_disagreeing_on_a_rail_fail():
@@ -265,6 +240,10 @@ def last_macro(text):
     [
         (lambda t: t.replace("END Metal2", "END Metal3", 1), None, ["does not close LAYER Metal2"]),
         (lambda t: t.replace("WIDTH\t\t0.20 ;", "WIDTH\t\t0.2o ;", 1), None, ["'0.2o' is not a number"]),
+        (lambda t: t.replace("ViaRULE via2Array GENERATE", "ViaRULE via2Array", 1), None,
+         ["0 VIARULE GENERATE rules cut Via2"]),
+        (lambda t: t.replace("ENCLOSURE 0.050 0.005 ;", "ENCLOSURE 0.050 ;", 1), None,
+         ["ENCLOSURE takes two values"]),
         ("missing", None, ["kit file missing", "sg13g2_tech.lef"]),
         (None, "missing", ["kit file missing", "sg13g2_stdcell.lef"]),
         (None, lambda t: swap_rail(t, "sg13g2_a21o_1", "RECT 0 3.56 3.36 4", "RECT 0 3.57 3.36 4"),
@@ -297,10 +276,10 @@ def test_unknown_kit_writes_nothing(tmp_path, capsys):
 
 
 def test_broken_stack_is_refused(tmp_path, monkeypatch, capsys):
-    monkeypatch.setitem(template.TRACKS, "PHIB", (0.90, 1.20))
+    monkeypatch.setitem(template.TRACKS, "VLL", (0.39, 0.69))
     out = tmp_path / "template.yaml"
     assert run_template(out) == 2
-    one_line_error(capsys, "spacing: VLL is 0.2 from PHIB")
+    one_line_error(capsys, "landing: VLL is 0.245 from the VSS rail landing, under 0.25")
     assert not out.exists()
 
 

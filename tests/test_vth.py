@@ -228,7 +228,7 @@ def test_missing_template(workspace, capsys):
 def test_garbled_template(workspace, capsys):
     shutil.copyfile(CASES / "garbled.yaml", workspace / "template.yaml")
     assert command("--corner", "tt") == 2
-    assert "cannot read template.yaml" in single_error_line(capsys)
+    assert "cannot read template template.yaml" in single_error_line(capsys)
     assert (workspace / "template.yaml").read_bytes() == (CASES / "garbled.yaml").read_bytes()
     assert not (workspace / "build").exists()
 
@@ -238,6 +238,24 @@ def test_template_of_another_corner_table(workspace, capsys):
     (workspace / "template.yaml").write_text(text)
     assert command("--corner", "ss") == 2
     assert "has vdd 1.2, the kit table 1.08" in single_error_line(capsys)
+    assert (workspace / "template.yaml").read_text() == text
+
+
+@pytest.mark.parametrize("key", ["process", "vdd", "temp", "mos_lib"])
+def test_template_corner_without_a_key(workspace, capsys, key):
+    case = CASES / f"no_{key}.yaml"
+    shutil.copyfile(case, workspace / "template.yaml")
+    assert command("--corner", "tt") == 2
+    assert f"corner 'tt' has no {key}" in single_error_line(capsys)
+    assert (workspace / "template.yaml").read_bytes() == case.read_bytes()
+    assert not (workspace / "build").exists()
+
+
+def test_template_of_another_process(workspace, capsys):
+    text = (CASES / "template.yaml").read_text().replace("process: tt", "process: ff")
+    (workspace / "template.yaml").write_text(text)
+    assert command("--corner", "tt") == 2
+    assert "has process ff, the kit table tt" in single_error_line(capsys)
     assert (workspace / "template.yaml").read_text() == text
 
 
