@@ -1,5 +1,3 @@
-# Build the library views into build/ and the committed ones in place
-PY312 ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 # run the tree's own package, also in a copy of the project
@@ -9,12 +7,20 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export UV_SYSTEM_CERTS ?= true
 
-.PHONY: venv template vth layout build check test signoff clean
+# Python 3.12 from PATH, else from the machine's pyenv; pyenv's shims give sys.executable the real path
+ifndef PY312
+PY312 := $(shell for python in "$$(command -v python3.12)" $${PYENV_ROOT:-/root/.pyenv}/versions/3.12*/bin/python3.12; do \
+	[ -x "$$python" ] && "$$python" -c 'import sys; assert sys.version_info[:2] == (3, 12); print(sys.executable)' \
+	2>/dev/null && break; done)
+endif
+
+.PHONY: venv template vth layout benches build check test signoff clean
 
 venv: $(VENV)/.done
 
 # uv reads the machine's certificate store, as pip does here
 $(VENV)/.done: pyproject.toml
+	@[ -n "$(PY312)" ] || { echo "no Python 3.12 on PATH or under pyenv; give its path as PY312=..." >&2; exit 1; }
 	command -v uv >/dev/null || python3 -m pip install -q uv
 	uv venv -q --allow-existing -p $(PY312) $(VENV)
 	VIRTUAL_ENV=$(VENV) uv pip install -q -e .
@@ -30,12 +36,16 @@ vth: venv
 layout: venv
 	$(PAIREDRAIL) layout $(CELLS)
 
+benches: venv
+	$(PAIREDRAIL) benches --out-dir benches
+
+# signoff's rebuilt check compares what this writes into build/ with the committed files
 build: venv
-	mkdir -p build
+	mkdir -p build/benches
 	rm -f build/template.yaml
 	$(PAIREDRAIL) template --out build/template.yaml
 	$(PAIREDRAIL) vth --corner tt --corner ss --template build/template.yaml
-	cmp build/template.yaml template.yaml
+	$(PAIREDRAIL) benches --out-dir build/benches
 	$(PAIREDRAIL) layout $(CELLS) --gds-dir build/gds --lef-dir build/lef
 
 check: venv

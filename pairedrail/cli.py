@@ -30,6 +30,11 @@ def _parser():
     layout.add_argument("--template", default="template.yaml")
     layout.set_defaults(module="layout")
 
+    # benches
+    benches = commands.add_parser("benches", help="write the generated bench decks")
+    benches.add_argument("--out-dir", default="benches")
+    benches.set_defaults(module="chain")
+
     # not built yet
     for name, text in (
         ("char", "characterise Liberty on extracted netlists"),

@@ -1,20 +1,18 @@
+import importlib.util
 import subprocess
 import sys
 import tomllib
 
 import pytest
 
-from pairedrail import kit, spice
+from pairedrail import chain as chain_deck
+from pairedrail import cli, kit, spice
 from pairedrail.errors import PairedrailError
 
 BENCHES = kit.ROOT / "benches"
-sys.path.insert(0, str(BENCHES / "sizing"))
-import make_chain  # noqa: E402
-import variants  # noqa: E402
-
 CORNER = ".param vdd=1.2 vlh=0.826 vll=0.374"
 PORTS = "A A_N X X_N PHI PHIB VLH VLL VDD VSS"
-JUDGED = sum(make_chain.CYCLES - (make_chain.FILL - k // 2) for k in range(1, make_chain.STAGES + 1))
+JUDGED = sum(chain_deck.CYCLES - (chain_deck.FILL - k // 2) for k in range(1, chain_deck.STAGES + 1))
 
 
 def run_bench(tmp_path, deck, cells):
@@ -67,11 +65,10 @@ def test_bias_takes_the_worst_in_either_order(tmp_path, a1, a0, b1, b0, worst):
     assert bias(tmp_path, a1, a0, b1, b0)["boost_na"] == pytest.approx(worst, rel=1e-3)
 
 
-@pytest.mark.parametrize("vll_path, over", [(40.1, True), (39.9, False)])
-def test_bias_just_past_the_limit(tmp_path, vll_path, over):
+@pytest.mark.parametrize("vll_path", [40.1, 39.9])
+def test_bias_resolves_currents_either_side_of_the_limit(tmp_path, vll_path):
     boost = bias(tmp_path, a1=(60, vll_path), a0=(0, 0), b1=(0, 0), b0=(0, 0))["boost_na"]
     assert boost == pytest.approx(60 + vll_path, rel=1e-4)
-    assert (boost > 100) == over
 
 
 def test_bias_keeps_the_sign_of_a_reversed_current(tmp_path):
@@ -109,9 +106,9 @@ def chain_cell(master, frac, delay="per/2", inverted=False):
     ])
 
 
-def chain(tmp_path, cell_a, cell_b, deck="chain_buf.sp"):
+def chain(tmp_path, cell_a, cell_b, deck="chain_buf.sp", names=("errors", "min_swing_frac", "fmax_mhz")):
     output = run_bench(tmp_path, deck, cell_a + "\n" + cell_b)
-    return {name: spice.measure(output, name) for name in ("errors", "min_swing_frac", "fmax_mhz")}
+    return {name: spice.measure(output, name) for name in names}
 
 
 def until(mhz, frac):
@@ -146,8 +143,8 @@ def test_chain_counts_a_wrong_sign(tmp_path):
 
     # every _b stand-in inverts, so a stage is wrong after an odd number of them
     wrong = sum(
-        make_chain.CYCLES - (make_chain.FILL - k // 2)
-        for k in range(1, make_chain.STAGES + 1)
+        chain_deck.CYCLES - (chain_deck.FILL - k // 2)
+        for k in range(1, chain_deck.STAGES + 1)
         if (k // 2) % 2
     )
     assert wrong > 0
@@ -179,30 +176,44 @@ def test_chain_with_an_undriven_stage_counts_errors(tmp_path):
     assert figures["fmax_mhz"] == 0
 
 
+def test_chain_that_passes_every_step_prints_no_fmax(tmp_path):
+    ceiling = chain_deck.START_MHZ + (chain_deck.STEPS - 1) * chain_deck.STEP_MHZ
+    names = ("errors", "min_swing_frac", "sweep_ceiling_mhz")
+    figures = chain(tmp_path, chain_cell("bl_buf_a", 0.9), chain_cell("bl_buf_b", 0.9), names=names)
+    assert figures == {"errors": 0, "min_swing_frac": pytest.approx(0.9, abs=1e-3), "sweep_ceiling_mhz": ceiling}
+    with pytest.raises(PairedrailError, match="'fmax_mhz' missing"):
+        spice.measure((tmp_path / spice.LOG).read_text(), "fmax_mhz")
+
+
 # GENERATED DECKS
 
-def test_chain_decks_are_up_to_date():
-    assert (BENCHES / "chain_buf.sp").read_text() == make_chain.deck()
-    swapped = BENCHES / "sizing" / "chain_buf_swapped.sp"
-    assert swapped.read_text() == make_chain.deck(make_chain.SWAPPED_STAGE)
-
-
 def test_chain_data_toggles_about_half_the_cycles():
-    bits = make_chain.data_bits()
+    bits = chain_deck.data_bits()
     toggles = sum(bits[m] != bits[m - 1] for m in range(1, len(bits)))
     assert len(bits) >= 24
     assert 0.4 <= toggles / (len(bits) - 1) <= 0.6
 
 
-def test_swapped_deck_differs_in_one_stage_only():
-    plain = make_chain.deck().splitlines()
-    swapped = make_chain.deck(make_chain.SWAPPED_STAGE).splitlines()
-    changed = [(a, b) for a, b in zip(plain[1:], swapped[1:]) if a != b]
-    stage = f"X{make_chain.SWAPPED_STAGE} "
-    assert len(changed) == 1 and changed[0][1].startswith(stage) and "phib phi" in changed[0][1]
+def test_benches_command_writes_every_deck(tmp_path, capsys):
+    assert cli.main(["benches", "--out-dir", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(chain_deck.DECKS)
+    assert (tmp_path / "chain_buf.sp").read_text() == chain_deck.deck()
+
+
+def test_benches_command_into_a_missing_folder_fails(tmp_path, capsys):
+    assert cli.main(["benches", "--out-dir", str(tmp_path / "absent")]) == 2
+    assert "does not exist" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
 
 
 # VARIANT RUNNER
+
+def load_variants():
+    spec = importlib.util.spec_from_file_location("variants", BENCHES / "sizing" / "variants.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
 
 def run_variants(*arguments):
     return subprocess.run(
@@ -218,8 +229,8 @@ def test_variant_runner_rejects_an_unknown_variant():
 
 
 def test_variant_configuration_points_at_the_variant():
+    variants = load_variants()
     config = tomllib.loads(variants.configuration("stack2"))
     assert config["name"] == "sizing-stack2"
     assert config["library"]["schematic"] == "benches/sizing/variants/stack2/{cell}.spice"
-    assert "chain_buf_swapped" in [bench["name"] for bench in config["bench"]]
     assert tomllib.loads(variants.configuration("final"))["library"]["schematic"] == "cells/*/{cell}.spice"

@@ -4,15 +4,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-from make_chain import write
+from pairedrail import files
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CONFIG = ROOT / "signoff" / "pairedrail.toml"
 VARIANTS = Path(__file__).resolve().parent / "variants"
 SCRATCH = ROOT / "build" / "sizing" / "variants"
 SCHEMATIC = 'schematic = "cells/*/{cell}.spice"'
-SWAPPED = '[[bench]]\nname = "chain_buf_swapped"\ndeck = "benches/sizing/chain_buf_swapped.sp"\n'
-BENCHES = ("bias", "chain_buf", "chain_buf_swapped")
+BENCHES = ("bias", "chain_buf")
 
 
 def fail(message):
@@ -25,7 +24,7 @@ def names():
 
 
 def configuration(name):
-    """The project's configuration with its own name, the variant's schematics and the swapped bench."""
+    """The project's configuration under a name of its own, with the variant's schematics."""
     if name not in names():
         fail(f"no variant '{name}' (variants: {', '.join(names())})")
     if not CONFIG.is_file():
@@ -39,7 +38,7 @@ def configuration(name):
             if not (folder / f"{master}.spice").is_file():
                 fail(f"variant '{name}' has no {master}.spice")
         text = text.replace(SCHEMATIC, f'schematic = "{folder.relative_to(ROOT)}/{{cell}}.spice"')
-    text = f'name = "sizing-{name}"\n' + text + "\n" + SWAPPED
+    text = f'name = "sizing-{name}"\n' + text
     try:
         tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -55,7 +54,8 @@ def main():
     args = parser.parse_args()
 
     path = SCRATCH / f"{args.name}.toml"
-    write(path, configuration(args.name))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    files.replace(path, configuration(args.name))
     command = ["signoff", "sim", str(path.relative_to(ROOT)), args.bench, "--schematic", "--corner", args.corner]
     try:
         result = subprocess.run(command, cwd=ROOT)
