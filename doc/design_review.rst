@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work (findings R1 to R12), and a second reading of the plan and its specification gave four more cases (S1 to S4). This table keeps each finding with its severity, the fix that the project carries and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, and signoff/pending holds the item until it lands.
+The first review of the plan found an operating point with no power-clock frequency, Logic-supply tracks that the platform's power grid shorted to the rails, a block flow that broke the tracks with kit cells, and a library that lost to static CMOS on energy (R1 to R12). A second reading of the plan and its specification gave four more cases (S1 to S4). Each row gives the fix that the project carries and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, and signoff/pending holds the item until it lands.
 
 Review findings
 ---------------
@@ -19,12 +19,12 @@ Review findings
      - high
      - One power-clock frequency for every binding row (250 MHz at tt and ss), stretch rows at 500 MHz and 1 GHz at tt, and a largest-frequency figure for each cell. `pairedrail vth` prints the threshold with and without body bias (Vsb = vll).
      - The bl_buf chain bench (benches/chain_buf.sp) with its largest-frequency row at tt and ss. The ring rows at 250 MHz, 500 MHz and 1 GHz come with the ring.
-     - bl_buf chain and vth: step 1. Ring: the ring bench, after bl_mux2 and bl_entry.
+     - The bl_buf chain and vth came with step 1. The ring comes with the ring bench, after bl_mux2 and bl_entry.
    * - R2
      - high
      - All four Metal2 tracks inside the row and clear of the rails (vll, phib, phi, vlh), a 1.26 um pin band with two Metal3 escape tracks.
-     - tests/test_template.py abuts two rows in both orientations and fails a track over a rail, two tracks closer than 0.21 um, a track near a rail landing or without a legal Via1 site, with cases just past each limit. The post-PDN check and routed LVS come with the block.
-     - Template test: step 1. Post-PDN check and routed LVS: demo_busmux.
+     - `make template` keeps each Metal2 track at least 0.25 um from the landing that pdngen's followpin via stacks put on the VSS and VDD rails (0.145 um either side of the rail's centre line, from the via1Array and via2Array cut and Metal2 enclosure), in the row and in the rows mirrored above and below it. It also keeps every track inside the row, the pin band between PHIB and PHI with both Metal3 escape tracks inside it, and the Metal4 strap pitch a whole number of sites. tests/test_template.py holds a case just past each of these limits and one at it. Track spacing within and across abutted rows, track width, the grid and the Via1 landing between the rails are judged by the kit's DRC and signoff's abutment check on every drawn cell in every flip. The post-PDN check and routed LVS come with the block.
+     - The template checks came with step 1. The post-PDN check and routed LVS come with demo_busmux.
    * - R3
      - high
      - DONT_BUFFER_PORTS, FILL_CELLS of bl_fill cells, bl_tap placed by the tap step, dont_touch on every boost net, and a check after placement and filling.
@@ -39,12 +39,12 @@ Review findings
      - high
      - One thread per ngspice run (`set num_threads=1` in .spiceinit and in the signoff configuration), scalar setup and hold by secant search, `.ic` initial states, workers under `make -j`, a transient count computed before any run, a CI budget of 50 minutes.
      - .ci/run prints the wall time of each step. The transient-count test comes with characterisation.
-     - Thread setting and step times: step 1. Transient count: characterisation.
+     - The thread setting and the step times came with step 1. The transient count comes with characterisation.
    * - R6
      - medium
      - A limit of 100 nA per cell at tt on the Boost pair's static current, a bias bench, Liberty leakage with `when` on PHI. Longer Boost channels do not serve, because the kit's lv NMOS leaks more as its channel grows, so each cross-coupled device reaches its clock through a series device gated by the other clock (doc/sizing.rst).
      - benches/bias.sp as a signoff bench on the extracted bl_buf_a and bl_buf_b, binding at tt and printed at ss. signoff's arcs check judges the leakage once Liberty exists.
-     - Bias bench: step 1. Leakage states: characterisation.
+     - The bias bench came with step 1. The leakage states come with characterisation.
    * - R7
      - medium
      - Power-up order (VDD and VSS, then vlh and vll, then the clock) and a clock that starts from and rests at VDD/2, stated in the datasheet.
@@ -59,7 +59,7 @@ Review findings
      - medium
      - Setup and hold judged by a fanout stage with 0.8 VDD of swing, a smallest-swing row, the long seeded ring.
      - The bl_buf chain bench judges every stage at its Boost peak with 0.8 VDD. A characterisation test at one grid point of bl_buf_a judged by the fanout, and a case with a decaying sizing that the ring must fail, come later.
-     - Chain: step 1. Fanout judging: characterisation. Decaying case: the ring bench.
+     - The chain came with step 1. Fanout judging comes with characterisation, and the decaying case with the ring bench.
    * - R10
      - medium
      - One `lane` port, decoded inside demo_busmux by a pr_inv_3 into complementary TE_B.
@@ -92,7 +92,7 @@ These four cases came from reading the plan and its specification, with nothing 
    * - S1
      - Static timing passes a boost stage whose routed load is too large to settle before its Boost phase, because the scalar setup ignores output load and the stage's output is its own storage node.
      - Each boost output carries a max_capacitance taken from 250 MHz sinusoidal cascades of extracted cells at tt and ss, setup is measured at that load, and the block fails if a routed rail exceeds it.
-     - Characterisation writes max_capacitance and the block check reads it. Both stand in signoff/pending. The bl_buf chain showed how little load a stage can take at ss. Its first layout passed 250 MHz on the schematic and failed it after extraction (92 wrong bits), and one 0.56 fF coupling between X and X_N made most of the difference (doc/sizing.rst, The extracted cell).
+     - Characterisation writes max_capacitance and the block check reads it. Both stand in signoff/pending. The bl_buf chain showed how little load a stage can take at ss. Its first layout passed 250 MHz on the schematic and failed it after extraction, and the present layout and sizes pass with less than one 50 MHz step to spare (doc/sizing.rst, The extracted cell).
    * - S2
      - Only the ring judges 250 MHz, so a cell other than bl_buf and bl_mux2 could ship that works only at a lower frequency, and the ring never changes the mux select once it circulates.
      - Every boost function has a binding largest-frequency row of at least 250 MHz at tt and ss, measured with every input, selects included, changing the output in the judged cycles.

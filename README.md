@@ -7,17 +7,19 @@ pairedrail is a library of Boost Logic cells for IHP SG13G2. Each boost cell is 
 Two commands, from a clone of this repository:
 
 ```
-make build    # Python environment, every cell's GDS and LEF into build/
+make build    # Python environment, template.yaml, bench decks, every cell's GDS and LEF into build/
 make check    # every test, then `signoff run signoff/pairedrail.toml`
 ```
 
 `make build` will also run the demo_busmux block once it exists (signoff/pending lists it as not built).
 
-Needed tools, all on the `chip` machine image: `signoff`, ngspice with the kit's OSDI models, KLayout, Magic, Netgen, and IHP SG13G2 under `$PDK_ROOT` (default /opt/pdk). The Python environment is made with uv from /root/.pyenv/versions/3.12.1 and holds gdsfactory 9.51, gplugins, pdk-schema, scikit-rf and ihp-gdsfactory 2.0.1 (installed with --no-deps). `.ci/run` installs what is missing and runs both commands.
+The `chip` machine image has every tool we need. These are `signoff`, ngspice with the kit's OSDI models, KLayout, Magic, Netgen, and IHP SG13G2 under `$PDK_ROOT` (default /opt/pdk). The Python environment is made with uv from the first Python 3.12 found on PATH or under pyenv (`make PY312=/path/to/python3.12` names another), and holds gdsfactory 9.51, gplugins, pdk-schema, scikit-rf and ihp-gdsfactory 2.0.1 (installed with --no-deps). `.ci/run` installs what is missing and runs both commands.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the last line of `signoff run signoff/pairedrail.toml` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. That list holds every cell, row, figure and fault of the plan that is not built or not met yet, and no release is cut while it holds a row.
+`signoff` is the project's sign-off tool. The last line of `signoff run signoff/pairedrail.toml` decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. That list holds every cell, row, figure and fault of the plan that is not built or not met yet, and no release is cut while it holds a row.
+
+The specification's part of the configuration (kind, kit, both corners with their vlh and vll, and every operating-point row) is locked. signoff/pairedrail.limits.toml is an unedited copy of the locked file, and signoff/pairedrail.toml includes it and adds the project's own rows. template.yaml and the generated bench decks are committed, and signoff's rebuilt check compares them with the ones that `make build` writes into build/, as it does for the LEF.
 
 ## Status
 
@@ -30,7 +32,8 @@ bl_buf_a and bl_buf_b (6.72 um, 14 sites) are drawn, extracted and judged by `si
 | `make template` | writes template.yaml (row height, site, rails, the four tracks, pin band, escape tracks, strap, corners) from the kit's technology and cell LEF, after checking the track stack |
 | `pairedrail vth --corner tt` | measures Vth of sg13_lv_nmos and sg13_lv_pmos with and without body bias, cross-checks it, and writes vlh and vll of that corner into template.yaml |
 | `pairedrail layout CELL...` | draws both masters of each function into build/gds and writes their LEF into lef/ |
-| `pairedrail char`, `shmoo`, `energy` | not built yet; signoff/pending lists them |
+| `pairedrail benches` (`make benches`) | writes the generated bench decks (benches/chain_buf.sp) |
+| `pairedrail char`, `shmoo`, `energy` | not built yet, and signoff/pending lists them |
 
 ## Where we differ from the specification
 
