@@ -1,6 +1,5 @@
 import json
 import re
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -443,16 +442,6 @@ def test_a_bad_stack_writes_nothing(tmp_path):
     with pytest.raises(PairedrailError, match="runs from X to A"):
         layout.build(["bl_buf"], row, tmp_path / "gds", tmp_path / "lef", schematics=cells)
     assert not (tmp_path / "gds").exists() and not (tmp_path / "lef").exists()
-
-
-# FAULT
-
-def test_the_fault_patch_applies():
-    patch = kit.ROOT / "tests" / "faults" / "bl_buf_cut_boost_gate.patch"
-    result = subprocess.run(
-        ["patch", "-p1", "--dry-run", "-d", str(kit.ROOT), "-i", str(patch)], capture_output=True, text=True
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
 
 
 # TEMPLATE

@@ -233,11 +233,18 @@ def test_garbled_template(workspace, capsys):
     assert not (workspace / "build").exists()
 
 
-def test_template_of_another_corner_table(workspace, capsys):
-    text = (CASES / "template.yaml").read_text().replace("vdd: 1.08", "vdd: 1.2")
+@pytest.mark.parametrize(
+    "corner, old, new, message",
+    [
+        ("ss", "vdd: 1.08", "vdd: 1.2", "has vdd 1.2, the kit table 1.08"),
+        ("tt", "process: tt", "process: ff", "has process ff, the kit table tt"),
+    ],
+)
+def test_template_of_another_corner_table(workspace, capsys, corner, old, new, message):
+    text = (CASES / "template.yaml").read_text().replace(old, new)
     (workspace / "template.yaml").write_text(text)
-    assert command("--corner", "ss") == 2
-    assert "has vdd 1.2, the kit table 1.08" in single_error_line(capsys)
+    assert command("--corner", corner) == 2
+    assert message in single_error_line(capsys)
     assert (workspace / "template.yaml").read_text() == text
 
 
@@ -249,14 +256,6 @@ def test_template_corner_without_a_key(workspace, capsys, key):
     assert f"corner 'tt' has no {key}" in single_error_line(capsys)
     assert (workspace / "template.yaml").read_bytes() == case.read_bytes()
     assert not (workspace / "build").exists()
-
-
-def test_template_of_another_process(workspace, capsys):
-    text = (CASES / "template.yaml").read_text().replace("process: tt", "process: ff")
-    (workspace / "template.yaml").write_text(text)
-    assert command("--corner", "tt") == 2
-    assert "has process ff, the kit table tt" in single_error_line(capsys)
-    assert (workspace / "template.yaml").read_text() == text
 
 
 def test_ngspice_failure_writes_nothing(workspace, monkeypatch, capsys):
