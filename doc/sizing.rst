@@ -120,9 +120,9 @@ The coupling between X and X_N counts double, because the two rails always move 
 
 The figures come from `signoff run signoff/pairedrail.toml -v` after `make build`, the run that .ci/run makes. drc, lvs, pex, lef, original, abutment and rebuilt pass for both masters, and so do the rows boost_static_current and fmax_bl_buf. The chain at ss fails at 300 MHz, the next step of its sweep, so the binding frequency at ss has less than one 50 MHz step of margin after extraction. Its margin is in swing, 0.908 VDD against the limit of 0.8 VDD.
 
-The first review measured the extracted cells again with decks of its own, which the project does not hold (eight stages on alternating phases, seeded data, every stage judged at its own Boost peak). Its figures agree with the bench at 2 fF and show how fast the margin goes with load.
+A review of the library after its first step measured the extracted cells again with decks of its own, which the project does not hold (eight stages on alternating phases, seeded data, every stage judged at its own Boost peak). Its figures agree with the bench at 2 fF and show how fast the margin goes with load.
 
-.. list-table:: Largest correct frequency of the extracted bl_buf chain, second simulation by the first review
+.. list-table:: Largest correct frequency of the extracted bl_buf chain, second simulation by the review after the first step
    :header-rows: 1
 
    * - Wiring per rail and stage
