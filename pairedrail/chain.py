@@ -2,7 +2,6 @@ import random
 from pathlib import Path
 
 from . import files
-from .errors import PairedrailError
 
 SEED = 20250
 CYCLES = 32
@@ -157,8 +156,6 @@ DECKS = {"chain_buf.sp": deck}
 
 def run(args):
     out = Path(args.out_dir)
-    if not out.is_dir():
-        raise PairedrailError(f"folder {out} does not exist")
     for name, make in DECKS.items():
         files.replace(out / name, make())
         print(out / name)

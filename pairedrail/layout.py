@@ -21,54 +21,37 @@ class Row:
         return sum(self.rails[name]) // 2
 
 
-def _nm(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise PairedrailError(f"{where} is not a number: {value!r}")
-    return round(value * 1000)
-
-
-def _interval(tree, where):
-    if not isinstance(tree, list) or len(tree) != 2:
-        raise PairedrailError(f"{where} is not a [low, high] pair")
-    low, high = (_nm(v, where) for v in tree)
-    if low >= high:
-        raise PairedrailError(f"{where} is empty: {tree}")
-    return low, high
-
-
-def _get(tree, path, *keys):
-    node = tree
-    for key in keys:
-        if not isinstance(node, dict) or key not in node:
-            raise PairedrailError(f"{path} has no {'.'.join(keys)}")
-        node = node[key]
-    return node
-
-
 def read_row(path):
     path = Path(path)
     _, tree = template.load(path)
-    kit = _get(tree, path, "kit")
+    try:
+        return _row(tree)
+    except PairedrailError as error:
+        raise PairedrailError(f"{path}: {error}") from error
+
+
+def _row(tree):
+    kit = template.get(tree, "kit")
     if kit != KIT:
-        raise PairedrailError(f"{path} is for kit '{kit}'; the cells are drawn for {KIT}")
-    rails = {}
-    for name in ("VDD", "VSS"):
-        rails[name] = _interval(_get(tree, path, "rails", name, "y"), f"{path}: rails.{name}.y")
-    tracks = {}
+        raise PairedrailError(f"the template is for kit '{kit}'; the cells are drawn for {KIT}")
     for name in ("VLL", "PHIB", "PHI", "VLH"):
-        if _get(tree, path, "tracks", name, "layer") != "Metal2":
-            raise PairedrailError(f"{path}: track {name} is not on Metal2")
-        tracks[name] = _interval(_get(tree, path, "tracks", name, "y"), f"{path}: tracks.{name}.y")
+        if template.get(tree, "tracks", name, "layer") != "Metal2":
+            raise PairedrailError(f"track {name} is not on Metal2")
+
+    def interval(*keys):
+        return tuple(lef.nm(value) for value in template.span(tree, *keys))
+
+    tracks = {name: interval("tracks", name, "y") for name in ("VLL", "PHIB", "PHI", "VLH")}
     row = Row(
-        site=str(_get(tree, path, "site", "name")),
-        site_width=_nm(_get(tree, path, "site", "width"), f"{path}: site.width"),
-        height=_nm(_get(tree, path, "site", "height"), f"{path}: site.height"),
-        rails=rails,
+        site=str(template.get(tree, "site", "name")),
+        site_width=lef.nm(template.length(tree, "site", "width")),
+        height=lef.nm(template.length(tree, "site", "height")),
+        rails={name: interval("rails", name, "y") for name in ("VDD", "VSS")},
         tracks=dict(sorted(tracks.items(), key=lambda item: item[1])),
-        pin_band=_interval(_get(tree, path, "pin_band", "y"), f"{path}: pin_band.y"),
+        pin_band=interval("pin_band", "y"),
     )
     if row.site_width <= 0 or row.rail_centre("VSS") != 0 or row.rail_centre("VDD") != row.height:
-        raise PairedrailError(f"{path}: the rails must be centred on the row's edges at 0 and the site height")
+        raise PairedrailError("the rails must be centred on the row's edges at 0 and the site height")
     return row
 
 

@@ -191,7 +191,7 @@ class Fault:
         return f"{self.kind}: {self.text}"
 
 
-def _get(tree, *keys):
+def get(tree, *keys):
     node = tree
     for depth, key in enumerate(keys):
         if isinstance(node, dict) and key in node:
@@ -201,15 +201,15 @@ def _get(tree, *keys):
     return node
 
 
-def _length(tree, *keys):
-    value = _get(tree, *keys)
+def length(tree, *keys):
+    value = get(tree, *keys)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise PairedrailError(f"template {'.'.join(keys)} is not a number: {value!r}")
     return value
 
 
-def _numbers(tree, *keys):
-    value = _get(tree, *keys)
+def numbers(tree, *keys):
+    value = get(tree, *keys)
     if not isinstance(value, list) or any(
         isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in value
     ):
@@ -217,8 +217,8 @@ def _numbers(tree, *keys):
     return value
 
 
-def _span(tree, *keys):
-    value = _numbers(tree, *keys)
+def span(tree, *keys):
+    value = numbers(tree, *keys)
     if len(value) != 2 or value[0] >= value[1]:
         raise PairedrailError(f"template {'.'.join(keys)} is not [lo, hi] with lo < hi: {value!r}")
     return value
@@ -229,27 +229,27 @@ def _gap(a, b):
 
 
 def _tracks(template):
-    entries = _get(template, "tracks")
+    entries = get(template, "tracks")
     if not isinstance(entries, dict) or not {"PHIB", "PHI"} <= set(entries):
         raise PairedrailError("template tracks is not a mapping holding PHIB and PHI")
-    return {name: [nm(v) for v in _span(template, "tracks", name, "y")] for name in entries}
+    return {name: [nm(v) for v in span(template, "tracks", name, "y")] for name in entries}
 
 
 def _landings(template, height):
-    half = nm(_length(template, "rules", "rail_landing", "half_height"))
+    half = nm(length(template, "rules", "rail_landing", "half_height"))
 
     # this row's landings and their images in the rows mirrored above and below; with the rails
     # centred on the row edges, as the kit draws them, the images only add landings a row away
     landings = {}
     for name in ("VSS", "VDD"):
-        centre = sum(nm(v) for v in _span(template, "rails", name, "y")) / 2
+        centre = sum(nm(v) for v in span(template, "rails", name, "y")) / 2
         for image, where in ((centre, ""), (2 * height - centre, " of the row above"), (-centre, " of the row below")):
             landings.setdefault(image, (f"{name} rail landing{where}", (image - half, image + half)))
     return list(landings.values())
 
 
 def _track_faults(template, tracks, height):
-    clearance = nm(_length(template, "rules", "rail_landing", "clearance"))
+    clearance = nm(length(template, "rules", "rail_landing", "clearance"))
     landings = _landings(template, height)
     faults = []
     for name, span in tracks.items():
@@ -263,8 +263,8 @@ def _track_faults(template, tracks, height):
 
 
 def _escape_faults(template, band):
-    half = nm(_length(template, "escape", "width")) / 2
-    lines = _numbers(template, "escape", "y")
+    half = nm(length(template, "escape", "width")) / 2
+    lines = numbers(template, "escape", "y")
     if not lines:
         raise PairedrailError("template escape.y holds no centre line")
     return [
@@ -276,26 +276,26 @@ def _escape_faults(template, band):
 
 def _strap_faults(template, site_width):
     faults = []
-    pitch = nm(_length(template, "strap", "pitch"))
-    layer = _get(template, "strap", "layer")
+    pitch = nm(length(template, "strap", "pitch"))
+    layer = get(template, "strap", "layer")
     if layer not in ROUTING_LAYERS:
         raise PairedrailError(f"template strap.layer {layer!r} is none of {', '.join(ROUTING_LAYERS)}")
     if pitch <= 0 or site_width <= 0 or pitch % site_width:
         faults.append(Fault("strap", f"strap pitch {um(pitch)} is not a whole number of {um(site_width)} sites"))
-    if _get(template, "rules", layer, "direction") != "vertical":
+    if get(template, "rules", layer, "direction") != "vertical":
         faults.append(Fault("strap", f"strap layer {layer} is not vertical"))
     return faults
 
 
 def check_stack(template):
     """Faults of the row rules that no drawn cell shows; an empty list passes."""
-    height = nm(_length(template, "site", "height"))
-    site_width = nm(_length(template, "site", "width"))
+    height = nm(length(template, "site", "height"))
+    site_width = nm(length(template, "site", "width"))
     tracks = _tracks(template)
     faults = _track_faults(template, tracks, height)
 
     # pin band between PHIB and PHI
-    band = [nm(v) for v in _span(template, "pin_band", "y")]
+    band = [nm(v) for v in span(template, "pin_band", "y")]
     if band[0] < tracks["PHIB"][1] or band[1] > tracks["PHI"][0]:
         faults.append(Fault("pin_band", f"pin band {um(band[0])} to {um(band[1])} is not between PHIB and PHI"))
 

@@ -457,7 +457,7 @@ def test_case_row_reads():
     [
         ("garbled.yaml", "cannot read template"),
         ("wrong_kit.yaml", "kit 'nokit'"),
-        ("no_tracks.yaml", "has no tracks.VLL"),
+        ("no_tracks.yaml", "no_tracks.yaml: template has no tracks"),
         ("bad_number.yaml", "site.width is not a number"),
         ("rail_off_edge.yaml", "rails must be centred"),
         ("track_on_metal1.yaml", "track PHI is not on Metal2"),
