@@ -26,6 +26,7 @@ RULES = {
     "M1_c1": 50,  # Metal1 end cap over Cont
     "M1_e": 220,  # Metal1 space beside a wide line over a run of 1 um
     "V1_a": 190,  # Via1 size
+    "V1_b": 220,  # Via1 space
     "V1_c": 10,  # Metal1 enclosure of Via1
     "V1_c1": 50,  # Metal1 end cap over Via1
     "NW_c": 310,  # NWell enclosure of P+Activ
@@ -236,6 +237,9 @@ class Drawing:
             raise PairedrailError(f"empty {key} box ({x0}, {y0}, {x1}, {y1}) nm")
         self.regions.setdefault(key, kdb.Region()).insert(kdb.Box(x0, y0, x1, y1))
 
+    def insert(self, key, region):
+        self.regions.setdefault(key, kdb.Region()).insert(region)
+
     def label(self, key, text, x, y):
         self.labels.append((key, text, x, y))
 
@@ -312,11 +316,12 @@ def contact_rows(interval, edge, grow, keep=None):
     return rows
 
 
-def draw_strip(drawing, devices, gates, contacts, edge, grow, keep=None):
+def draw_strip(drawing, devices, gates, contacts, edge, grow, keep=None, pads=None):
     """One strip of shared diffusion.
 
     devices[i] has its gate centred at gates[i]. contacts[j] is the centre of node j's contact column,
-    or None for a node that two series devices share uncontacted; node j lies left of gate j. Returns
+    or None for a node that two series devices share uncontacted; node j lies left of gate j. keep gives
+    the y interval that node j's contact rows must lie in, and pads a taller Activ pad for node j. Returns
     the contact rows of every contacted node.
     """
     if len(contacts) != len(devices) + 1 or len(gates) != len(devices):
@@ -325,6 +330,7 @@ def draw_strip(drawing, devices, gates, contacts, edge, grow, keep=None):
         raise PairedrailError("both ends of a strip must be contacted")
     edges = [(x - half(d.l), x - half(d.l) + d.l) for x, d in zip(gates, devices)]
     keep = keep or {}
+    pads = pads or {}
     rows = {}
 
     # channels and end caps
@@ -346,7 +352,7 @@ def draw_strip(drawing, devices, gates, contacts, edge, grow, keep=None):
             if right - left < gap(before.w, after.w):
                 raise PairedrailError(f"{before.name} and {after.name} are too close for the node they share")
         else:
-            pad = pad_height([d.w for d in beside])
+            pad = max(pad_height([d.w for d in beside]), pads.get(j, 0))
             for side, device in ((left, before), (right, after)):
                 if device and abs(x - side) < CONTACT // 2 + contact_offset(device.w, pad):
                     raise PairedrailError(f"contact column at {x} nm is too close to {device.name}")
@@ -393,12 +399,12 @@ def draw_ties(drawing, width, vss, vdd):
     drawing.box("pSD", -IMPLANT_OVERHANG, vss - implant, width + IMPLANT_OVERHANG, vss + implant)
 
 
-def draw_wells(drawing, width, vdd):
-    """NWell over the PMOS half and the well tie, pSD over the PMOS strip."""
+def draw_wells(drawing, width, vdd, bottom=NWELL_BOTTOM):
+    """NWell from bottom over the PMOS half and the well tie, pSD over the PMOS strip."""
     well_top = vdd + TIE_HEIGHT // 2 + RULES["NW_e"]
     overhang = RULES["NW_e"]
-    drawing.box("NWell", -overhang, NWELL_BOTTOM, width + overhang, well_top)
-    p_bottom = NWELL_BOTTOM + RULES["NW_c"]
+    drawing.box("NWell", -overhang, bottom, width + overhang, well_top)
+    p_bottom = bottom + RULES["NW_c"]
     drawing.box(
         "pSD",
         -IMPLANT_OVERHANG,

@@ -1,3 +1,7 @@
+import multiprocessing
+import os
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -64,27 +68,43 @@ def _save_gds(component, path):
     component.write_gds(path, with_metadata=False, save_options=options)
 
 
-def build(names, row, gds_dir, lef_dir, schematics=None):
-    """Draw every master that names asks for, then write its GDS and LEF; returns the files written.
+def _draw(name, master, row, schematic, folder):
+    """Draw one master into folder/MASTER.gds; a worker of build."""
+    gds = Path(folder) / f"{master}.gds"
+    component = cells.function(name).draw(master, row, schematic)
+    _save_gds(component, gds)
+    return gds
+
+
+def build(names, row, gds_dir, lef_dir, schematics=None, workers=None):
+    """Draw every master that names asks for, each in a worker of its own, then write its GDS and LEF once all
+    are drawn; returns the files written.
 
     schematics is a folder holding MASTER.spice for each master, in place of the cells' own.
     """
     chosen = cells.resolve(names)
-    drawn = []
-    for module, master in chosen:
-        schematic = Path(schematics) / f"{master}.spice" if schematics else None
-        drawn.append((module, master, module.draw(master, row, schematic)))
-    gds_dir, lef_dir = Path(gds_dir), Path(lef_dir)
-    gds_dir.mkdir(parents=True, exist_ok=True)
-    lef_dir.mkdir(parents=True, exist_ok=True)
-    written = []
-    for module, master, component in drawn:
-        gds = gds_dir / f"{master}.gds"
-        files.replace(gds, lambda temporary: _save_gds(component, temporary))
-        text = lef.abstract(gds, master, module.PINS, row.site)
-        abstract = lef_dir / f"{master}.lef"
-        files.replace(abstract, text)
-        written += [gds, abstract]
+    with tempfile.TemporaryDirectory() as folder:
+        jobs = [
+            (function.name, master, row, Path(schematics) / f"{master}.spice" if schematics else None, folder)
+            for function, master in chosen
+        ]
+        workers = workers or min(len(jobs), os.cpu_count() or 1)
+        if workers == 1:
+            drawn = [_draw(*job) for job in jobs]
+        else:
+            with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn")) as pool:
+                drawn = list(pool.map(_draw, *zip(*jobs)))
+        texts = [lef.abstract(gds, master, function.pins, row.site) for gds, (function, master) in zip(drawn, chosen)]
+        gds_dir, lef_dir = Path(gds_dir), Path(lef_dir)
+        gds_dir.mkdir(parents=True, exist_ok=True)
+        lef_dir.mkdir(parents=True, exist_ok=True)
+        written = []
+        for gds, text, (function, master) in zip(drawn, texts, chosen):
+            target = gds_dir / f"{master}.gds"
+            files.replace(target, lambda temporary, data=gds.read_bytes(): temporary.write_bytes(data))
+            abstract = lef_dir / f"{master}.lef"
+            files.replace(abstract, text)
+            written += [target, abstract]
     return written
 
 

@@ -1,22 +1,0 @@
-* bl_buf_a: boost stacks ending on a device gated by the other clock, boosts on PHI
-.subckt bl_buf_a A A_N X X_N PHI PHIB VLH VLL VDD VSS
-* LOGIC STAGE, X RAIL
-XP1 N1 A_N VLH VDD sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1
-XP2 X PHI N1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-XN2 X PHIB M1 VSS sg13_lv_nmos w=0.45u l=0.30u ng=1 m=1
-XN1 M1 A_N VLL VSS sg13_lv_nmos w=0.20u l=0.25u ng=1 m=1
-* LOGIC STAGE, X_N RAIL
-XP4 N2 A VLH VDD sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1
-XP3 X_N PHI N2 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-XN3 X_N PHIB M2 VSS sg13_lv_nmos w=0.45u l=0.30u ng=1 m=1
-XN4 M2 A VLL VSS sg13_lv_nmos w=0.20u l=0.25u ng=1 m=1
-* BOOST STAGE, EACH DEVICE IN SERIES WITH ONE GATED BY THE OTHER CLOCK
-XP5 X X_N P5 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-XP7 P5 PHIB PHI VDD sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1
-XP6 X_N X P6 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-XP8 P6 PHIB PHI VDD sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1
-XN5 X X_N N5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XN7 N5 PHI PHIB VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-XN6 X_N X N6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XN8 N6 PHI PHIB VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-.ends

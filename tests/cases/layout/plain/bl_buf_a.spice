@@ -1,18 +1,0 @@
-* bl_buf_a: Boost Logic buffer, boosts on PHI
-.subckt bl_buf_a A A_N X X_N PHI PHIB VLH VLL VDD VSS
-* LOGIC STAGE, X RAIL
-XP1 N1 A_N VLH VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XP2 X PHI N1 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XN2 X PHIB M1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XN1 M1 A_N VLL VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-* LOGIC STAGE, X_N RAIL
-XP4 N2 A VLH VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XP3 X_N PHI N2 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XN3 X_N PHIB M2 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XN4 M2 A VLL VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-* BOOST STAGE
-XP5 X X_N PHI VDD sg13_lv_pmos w=0.15u l=0.50u ng=1 m=1
-XP6 X_N X PHI VDD sg13_lv_pmos w=0.15u l=0.50u ng=1 m=1
-XN5 X X_N PHIB VSS sg13_lv_nmos w=0.15u l=0.50u ng=1 m=1
-XN6 X_N X PHIB VSS sg13_lv_nmos w=0.15u l=0.50u ng=1 m=1
-.ends
