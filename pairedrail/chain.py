@@ -1,55 +1,169 @@
 import random
+from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
+from typing import Callable
 
-from . import files
+from . import bias, cells, files
+from .errors import PairedrailError
 
-SEED = 20250
+SEED = 20250  # chained data of stage 1
+SIDE_SEED = 20251  # the other inputs of every stage
 CYCLES = 32
 FILL = 4  # cycles whose Boost peaks are not judged
 STAGES = 8  # judged stages; one more loads the last
-WIRE = "2f"  # wiring capacitance per rail and stage
+WIRE_FF = 2  # wiring capacitance per rail and stage
 EDGE = "20p"
 SWING = 0.8  # least boosted swing, share of VDD
 START_MHZ = 250
 STEP_MHZ = 50
 STEPS = 36
 POINTS = 40  # linearized points per period; a Boost peak falls on one
+LOAD_MHZ = 250
+WIRE_STEP_FF = 1
+WIRE_STEPS = 11  # 2 fF to 12 fF
+CAUSES = 2  # judged cycles in which each input must change its stage's output
+DRAWS = 100  # draws of a stage's other inputs before the writer gives up
 
+
+@dataclass(frozen=True)
+class Function:
+    cell: str
+    inputs: tuple  # port order; the first one is chained
+    logic: Callable
+
+
+def _from_definition(definition):
+    """A chain's view of a function's definition: its true-rail inputs and the true output's logic."""
+    inputs = tuple(pin for pin in definition.inputs if not pin.endswith("_N"))
+    output = definition.outputs[0]
+    return Function(definition.name, inputs,
+                    lambda *bits: definition.evaluate(output, dict(zip(inputs, bits))))
+
+
+FUNCTIONS = {name.removeprefix("bl_"): _from_definition(definition) for name, definition in cells.registry().items()}
+
+
+@dataclass
+class Stage:
+    inputs: list  # bits per input and cycle, in port order
+    output: list
+    causes: dict  # input: judged cycles in which its change, the others held, changed the output
+
+
+# DATA
 
 def data_bits(seed=SEED, cycles=CYCLES):
     generator = random.Random(seed)
     return [generator.randrange(2) for _ in range(cycles)]
 
 
-def pwl(bits, rail):
-    # The input changes T/8 before phi's minimum, inside the first stage's
-    # Logic window and while a notional stage on phib would be boosting.
+def side_bits(generator, cycles=CYCLES):
+    """Bits that change in exactly half of the cycles after the first."""
+    flips = set(generator.sample(range(1, cycles), cycles // 2))
+    bits = [generator.randrange(2)]
+    for m in range(1, cycles):
+        bits.append(bits[-1] ^ (m in flips))
+    return bits
+
+
+def first_judged(k):
+    return FILL - k // 2
+
+
+def causes(function, inputs, k):
+    counts = dict.fromkeys(function.inputs, 0)
+    for m in range(max(1, first_judged(k)), len(inputs[0])):
+        now = [bits[m] for bits in inputs]
+        for i, pin in enumerate(function.inputs):
+            held = list(now)
+            held[i] = inputs[i][m - 1]
+            if held[i] != now[i] and function.logic(*held) != function.logic(*now):
+                counts[pin] += 1
+    return counts
+
+
+def plan(function, seed=SEED, side_seed=SIDE_SEED):
+    """Stages 1 to STAGES + 1 (the load). The other inputs of a judged stage are drawn again until
+    every input changes its output in at least CAUSES judged cycles."""
+    generator = random.Random(side_seed)
+    chained = data_bits(seed)
+    stages = []
+    for k in range(1, STAGES + 2):
+        for _ in range(DRAWS):
+            inputs = [chained] + [side_bits(generator) for _ in function.inputs[1:]]
+            output = [function.logic(*bits) for bits in zip(*inputs)]
+            counts = causes(function, inputs, k)
+            if k > STAGES or min(counts.values()) >= CAUSES:
+                break
+        else:
+            raise PairedrailError(f"{function.cell} stage {k}: no draw of {DRAWS} lets every input change the output")
+        stages.append(Stage(inputs, output, counts))
+        chained = output
+    return stages
+
+
+def pwl(bits, rail, offset=-0.125):
+    # Datum m holds from (m + offset)*T to (m + 1 + offset)*T. The chained input changes T/8 before
+    # phi's minimum, inside the first stage's Logic window and while a notional stage on phib would
+    # be boosting.
     def level(bit):
         return "{vdd}" if bit == rail else "0"
 
     points = [f"0 {level(bits[0])}"]
     for m in range(1, len(bits)):
         if bits[m] != bits[m - 1]:
-            points.append(f"{{{m - 0.125}*per-tedge/2}} {level(bits[m - 1])}")
-            points.append(f"{{{m - 0.125}*per+tedge/2}} {level(bits[m])}")
+            points.append(f"{{{m + offset}*per-tedge/2}} {level(bits[m - 1])}")
+            points.append(f"{{{m + offset}*per+tedge/2}} {level(bits[m])}")
     return "\n".join(["+ " + p for p in points])
 
 
-def stage_line(k):
-    master = "bl_buf_a" if k % 2 else "bl_buf_b"
-    inputs = "a a_n" if k == 1 else f"x{k - 1} xn{k - 1}"
-    return f"X{k} {inputs} x{k} xn{k} phi phib vlh vll vdd 0 {master}"
+def side_offset(k):
+    """The other inputs of stage k change T/8 after its Boost peak, so they hold through its Logic phase."""
+    return k / 2 - 0.875
 
 
-def deck():
-    bits = data_bits()
-    toggles = sum(bits[m] != bits[m - 1] for m in range(1, len(bits)))
+def toggles(bits):
+    return sum(bits[m] != bits[m - 1] for m in range(1, len(bits)))
+
+
+# DECK
+
+def side_nets(pin, k):
+    return f"{pin.lower()}_{k}", f"{pin.lower()}n_{k}"
+
+
+def stage_line(function, k):
+    master = f"{function.cell}_a" if k % 2 else f"{function.cell}_b"
+    inputs = ["a a_n" if k == 1 else f"x{k - 1} xn{k - 1}"]
+    inputs += [" ".join(side_nets(pin, k)) for pin in function.inputs[1:]]
+    return f"X{k} {' '.join(inputs)} x{k} xn{k} phi phib vlh vll vdd 0 {master}"
+
+
+def header(function, stages, title):
+    chained = stages[0].inputs[0]
     lines = [
-        f"bl_buf chain of {STAGES} stages on alternating phases",
+        title,
         "* Generated by `pairedrail benches` (pairedrail/chain.py); do not edit.",
-        f"* Data: seed {SEED}, {CYCLES} cycles, {toggles} toggles.",
+        f"* Data: seed {SEED}, {CYCLES} cycles, {toggles(chained)} toggles.",
+    ]
+    if len(function.inputs) > 1:
+        others = ", ".join(function.inputs[1:])
+        lines += [
+            f"* {function.inputs[0]} is chained. {others} of every stage: seed {SIDE_SEED}, each toggling in "
+            f"{CYCLES // 2} of {CYCLES - 1} cycles.",
+            "* Judged cycles in which an input's change, the others held, changes its stage's output:",
+        ]
+        for k, stage in enumerate(stages[:STAGES], 1):
+            counts = ", ".join(f"{pin} {count}" for pin, count in stage.causes.items())
+            lines.append(f"* stage {k}: {counts}, output toggling in {toggles(stage.output)} of {CYCLES - 1} cycles")
+    return lines
+
+
+def circuit(function, stages, freq):
+    lines = [
         "",
-        ".param freq = 250e6",
+        f".param freq = {freq}",
         ".param per = {1/freq}",
         f".param tedge = {EDGE}",
         "",
@@ -62,43 +176,60 @@ def deck():
         "",
         "* DATA",
         "VA a 0 pwl(",
-        pwl(bits, 1) + ")",
+        pwl(stages[0].inputs[0], 1) + ")",
         "VA_N a_n 0 pwl(",
-        pwl(bits, 0) + ")",
-        "",
-        "* STAGES",
+        pwl(stages[0].inputs[0], 0) + ")",
     ]
-    lines += [stage_line(k) for k in range(1, STAGES + 2)]
-    lines += ["", "* WIRING"]
+    for k, stage in enumerate(stages, 1):
+        for pin, bits in zip(function.inputs[1:], stage.inputs[1:]):
+            high, low = side_nets(pin, k)
+            lines += [
+                f"V{pin}_{k} {high} 0 pwl(",
+                pwl(bits, 1, side_offset(k)) + ")",
+                f"V{pin}N_{k} {low} 0 pwl(",
+                pwl(bits, 0, side_offset(k)) + ")",
+            ]
+    lines += ["", "* STAGES"]
+    lines += [stage_line(function, k) for k in range(1, STAGES + 2)]
+    lines += ["", "* WIRING", f".param wire = {WIRE_FF}f"]
     for k in range(1, STAGES + 2):
-        lines += [f"CX{k} x{k} 0 {WIRE}", f"CXN{k} xn{k} 0 {WIRE}"]
-    lines += ["", ".control", "compose bits values " + " ".join(map(str, bits))]
-    lines += CONTROL.format(
-        stages=STAGES, cycles=CYCLES, fill=FILL, swing=SWING, start=START_MHZ * 1e6,
-        step=STEP_MHZ * 1e6, steps=STEPS, points=POINTS, stop=CYCLES + STAGES / 2 + 0.5,
-    ).strip("\n").split("\n")
+        lines += [f"CX{k} x{k} 0 {{wire}}", f"CXN{k} xn{k} 0 {{wire}}"]
+    return lines
+
+
+def control(stages, text, **values):
+    lines = ["", ".control"]
+    for k, stage in enumerate(stages[:STAGES], 1):
+        lines.append(f"compose bits{k} values " + " ".join(map(str, stage.output)))
+    judge = JUDGE.format(stages=STAGES, cycles=CYCLES, fill=FILL, swing=SWING, points=POINTS).strip("\n")
+    text = text.format(judge=judge, points=POINTS, stop=CYCLES + STAGES / 2 + 0.5, **values)
+    lines += text.strip("\n").split("\n")
     lines += [".endc", ".end"]
+    return lines
+
+
+def deck(name="buf"):
+    function = FUNCTIONS[name]
+    stages = plan(function)
+    lines = header(function, stages, f"{function.cell} chain of {STAGES} stages on alternating phases")
+    lines += circuit(function, stages, f"{START_MHZ}e6")
+    lines += control(stages, SWEEP, steps=STEPS, start=START_MHZ * 1e6, step=STEP_MHZ * 1e6)
     return "\n".join(lines) + "\n"
 
 
-CONTROL = """
-let errors = -1
-let min_swing_frac = 0
-let fmax_mhz = 0
-let run = 0
+def load_deck(name="buf"):
+    function = FUNCTIONS[name]
+    stages = plan(function)
+    title = f"{function.cell} chain of {STAGES} stages at {LOAD_MHZ} MHz, wiring per rail and stage swept"
+    lines = header(function, stages, title)
+    lines += circuit(function, stages, f"{LOAD_MHZ}e6")
+    lines += control(stages, LOAD, steps=WIRE_STEPS, first=WIRE_FF, step=WIRE_STEP_FF, freq=LOAD_MHZ * 1e6)
+    return "\n".join(lines) + "\n"
 
-* FREQUENCY SWEEP
-dowhile run < {steps}
-  let f = {start} + run*{step}
-  let per = 1/f
-  let tstep = per/{points}
-  let tstop = {stop}*per
-  let tmax = per/200
-  alterparam freq = $&f
-  reset
-  tran $&tstep $&tstop 0 $&tmax
-  linearize
 
+# A stage whose output is missing leaves the vector swing as it was set before, one point long. The deck
+# then prints no figure.
+JUDGE = """
   * JUDGE EVERY STAGE AT ITS BOOST PEAKS FROM CYCLE {fill} ON
   * Datum m is at stage k's Boost peak at m*T + k*T/2, point m*{points} + k*{points}/2.
   let vddv = v(vdd)[0]
@@ -107,7 +238,13 @@ dowhile run < {steps}
   let k = 1
   dowhile k <= {stages}
     set stage = "$&k"
+    let bits = bits$stage
+    let swing = 0
     let swing = v(x$stage) - v(xn$stage)
+    if length(swing) < length(time)
+      let missing = k
+      break
+    end
     let m = {fill} - floor(k/2)
     dowhile m < {cycles}
       let sign = 2*bits[m] - 1
@@ -127,6 +264,31 @@ dowhile run < {steps}
 
   destroy all
   setplot const
+"""
+
+SWEEP = """
+let errors = -1
+let min_swing_frac = 0
+let fmax_mhz = 0
+let missing = 0
+let run = 0
+
+* FREQUENCY SWEEP
+dowhile run < {steps}
+  let f = {start} + run*{step}
+  let per = 1/f
+  let tstep = per/{points}
+  let tstop = {stop}*per
+  let tmax = per/200
+  alterparam freq = $&f
+  reset
+  tran $&tstep $&tstop 0 $&tmax
+  linearize
+
+{judge}
+  if missing > 0
+    break
+  end
   if run = 0
     let errors = $wrong_bits
     let min_swing_frac = $least_swing
@@ -138,24 +300,73 @@ dowhile run < {steps}
   let run = run + 1
 end
 
-echo "errors = $&errors"
-echo "min_swing_frac = $&min_swing_frac"
-
 * A sweep that ends on no failing step found no largest frequency. It prints its ceiling under a name
 * of its own and no fmax_mhz, so the row fails on a missing figure.
-if run < {steps}
-  echo "fmax_mhz = $&fmax_mhz"
+if missing > 0
+  echo "chain: stage $&missing has no output, so the deck prints no figures"
 else
-  echo "sweep_ceiling_mhz = $&fmax_mhz"
+  echo "errors = $&errors"
+  echo "min_swing_frac = $&min_swing_frac"
+  if run < {steps}
+    echo "fmax_mhz = $&fmax_mhz"
+  else
+    echo "sweep_ceiling_mhz = $&fmax_mhz"
+  end
+end
+"""
+
+LOAD = """
+let max_wire_ff = 0
+let missing = 0
+let run = 0
+let per = 1/{freq}
+let tstep = per/{points}
+let tstop = {stop}*per
+let tmax = per/200
+
+* WIRING SWEEP
+dowhile run < {steps}
+  let wire_ff = {first} + run*{step}
+  let wire_f = wire_ff*1e-15
+  alterparam wire = $&wire_f
+  reset
+  tran $&tstep $&tstop 0 $&tmax
+  linearize
+
+{judge}
+  if missing > 0
+    break
+  end
+  if $wrong_bits > 0
+    break
+  end
+  let max_wire_ff = wire_ff
+  let run = run + 1
+end
+
+* A chain wrong at the first step prints max_wire_ff = 0. A sweep that ends on no failing step prints
+* its ceiling under a name of its own and no max_wire_ff, so the row fails on a missing figure.
+if missing > 0
+  echo "chain: stage $&missing has no output, so the deck prints no figures"
+else
+  if run < {steps}
+    echo "max_wire_ff = $&max_wire_ff"
+  else
+    echo "wire_ceiling_ff = $&max_wire_ff"
+  end
 end
 """
 
 
-DECKS = {"chain_buf.sp": deck}
+DECKS = {f"chain_{name}.sp": partial(deck, name) for name in FUNCTIONS}
+DECKS |= {f"load_{name}.sp": partial(load_deck, name) for name in FUNCTIONS}
+DECKS["bias.sp"] = bias.deck
 
 
 def run(args):
     out = Path(args.out_dir)
-    for name, make in DECKS.items():
-        files.replace(out / name, make())
+    built = [cells.function(name).name for name in args.cells] if args.cells else None
+    texts = {name: make(bias.masters(built)) if name == "bias.sp" else make() for name, make in DECKS.items()}
+    for name, text in texts.items():
+        files.replace(out / name, text)
         print(out / name)

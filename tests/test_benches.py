@@ -6,7 +6,7 @@ import tomllib
 import pytest
 
 from pairedrail import chain as chain_deck
-from pairedrail import cli, kit, spice
+from pairedrail import bias, cli, kit, spice
 from pairedrail.errors import PairedrailError
 
 BENCHES = kit.ROOT / "benches"
@@ -25,66 +25,164 @@ def run_bench(tmp_path, deck, cells):
 
 # BIAS BENCH
 # Stand-in cells draw set currents, in nA, from the Logic side into the low clock and from the
-# high clock into the low rail, chosen by the data state (A high or low).
+# high clock into the low rail, chosen by the data state (the true rail of each input pair).
 
-def bias_cell(master, state_1, state_0):
-    low, high = ("PHI", "PHIB") if master == "bl_buf_a" else ("PHIB", "PHI")
+BIAS_MASTERS = [
+    bias.Master(f"{function}_{suffix}", inputs, outputs, clock)
+    for function, inputs, outputs in (
+        ("bl_buf", ("A", "A_N"), ("X", "X_N")),
+        ("bl_nand2", ("A", "A_N", "B", "B_N"), ("Y", "Y_N")),
+        ("bl_mux2", ("A0", "A0_N", "A1", "A1_N", "S", "S_N"), ("X", "X_N")),
+    )
+    for suffix, clock in (("a", "PHI"), ("b", "PHIB"))
+]
+
+
+def bias_cell(master, currents):
+    """A stand-in for master; currents maps a state to its (vlh path, vll path) in nA, others draw none."""
+    low, high = ("PHI", "PHIB") if master.boost == "PHI" else ("PHIB", "PHI")
+    pairs = list(zip(master.inputs[::2], master.inputs[1::2]))
+
+    def draw(path):
+        terms = []
+        for state, amps in currents.items():
+            rails = "*".join(f"v({true if bit else complement})" for (true, complement), bit in zip(pairs, state))
+            terms.append(f"{amps[path]}*{rails}/v(VDD)^{len(pairs)}")
+        return " + ".join(terms) or "0"
+
+    ports = " ".join((*master.inputs, *master.outputs, "PHI PHIB VLH VLL VDD VSS"))
     return "\n".join([
-        f".subckt {master} {PORTS}",
-        f"BLH VLH {low} I = ({state_1[0]}*v(A) + {state_0[0]}*v(A_N))/v(VDD)*1n",
-        f"BLL {high} VLL I = ({state_1[1]}*v(A) + {state_0[1]}*v(A_N))/v(VDD)*1n",
-        "RX X VSS 1meg",
-        "RXN X_N VSS 1meg",
+        f".subckt {master.name} {ports}",
+        f"BLH VLH {low} I = ({draw(0)})*1n",
+        f"BLL {high} VLL I = ({draw(1)})*1n",
+        f"RX {master.outputs[0]} VSS 1meg",
+        f"RXN {master.outputs[1]} VSS 1meg",
         ".ends",
     ])
 
 
-def bias(tmp_path, a1, a0, b1, b0):
-    cells = bias_cell("bl_buf_a", a1, a0) + "\n" + bias_cell("bl_buf_b", b1, b0)
-    output = run_bench(tmp_path, "bias.sp", cells)
-    names = ("boost_na", "boost_a_na", "boost_b_na", "vlh_path_na", "vll_path_na")
-    return {name: spice.measure(output, name) for name in names}
+def run_bias(tmp_path, currents, masters=BIAS_MASTERS, cells=None):
+    """The bench's figures with stand-ins; currents maps (master, state) to (vlh path, vll path)."""
+    if cells is None:
+        cells = "\n".join(
+            bias_cell(master, {state: amps for (name, state), amps in currents.items() if name == master.name})
+            for master in masters
+        )
+    output = run_bench(tmp_path, bias.deck(masters), cells)
+    return bias.figures(output, masters)
 
 
 def test_bias_sums_each_master_and_state(tmp_path):
-    figures = bias(tmp_path, a1=(30, 20), a0=(10, 5), b1=(7, 3), b0=(40, 1))
-    assert figures["boost_a_na"] == pytest.approx(50, rel=1e-3)
-    assert figures["boost_b_na"] == pytest.approx(41, rel=1e-3)
-    assert figures["boost_na"] == pytest.approx(50, rel=1e-3)
-    assert figures["vlh_path_na"] == pytest.approx(40, rel=1e-3)
-    assert figures["vll_path_na"] == pytest.approx(20, rel=1e-3)
+    figures = run_bias(tmp_path, {
+        ("bl_buf_a", (1,)): (30, 20), ("bl_buf_a", (0,)): (10, 5),
+        ("bl_buf_b", (0,)): (7, 3),
+        ("bl_nand2_a", (1, 0)): (12, 4), ("bl_nand2_a", (0, 1)): (2, 13),
+        ("bl_nand2_b", (0, 0)): (40, 1),
+        ("bl_mux2_a", (1, 0, 1)): (9, 9), ("bl_mux2_a", (0, 1, 0)): (19, 0.5),
+        ("bl_mux2_b", (1, 1, 1)): (0.25, 35), ("bl_mux2_b", (0, 0, 0)): (1, 1),
+    })
+    assert figures == {
+        "boost_na": pytest.approx(50, rel=1e-3),
+        "boost_bl_buf_a_na": pytest.approx(50, rel=1e-3),
+        "boost_bl_buf_b_na": pytest.approx(10, rel=1e-3),
+        "boost_bl_nand2_a_na": pytest.approx(16, rel=1e-3),
+        "boost_bl_nand2_b_na": pytest.approx(41, rel=1e-3),
+        "boost_bl_mux2_a_na": pytest.approx(19.5, rel=1e-3),
+        "boost_bl_mux2_b_na": pytest.approx(35.25, rel=1e-3),
+        "vlh_path_na": pytest.approx(40, rel=1e-3),
+        "vll_path_na": pytest.approx(35, rel=1e-3),
+    }
 
 
-@pytest.mark.parametrize("a1, a0, b1, b0, worst", [
-    ((60, 10), (5, 5), (1, 1), (2, 2), 70),  # state 1 of _a
-    ((5, 5), (60, 10), (1, 1), (2, 2), 70),  # state 0 of _a
-    ((1, 1), (2, 2), (60, 10), (5, 5), 70),  # state 1 of _b
-    ((1, 1), (2, 2), (5, 5), (60, 10), 70),  # state 0 of _b
+def test_bias_covers_every_data_state(tmp_path):
+    assert [len(bias.states(master)) for master in BIAS_MASTERS] == [2, 2, 4, 4, 8, 8]
+    deck = bias.deck(BIAS_MASTERS)
+    assert sum(line.startswith("X") for line in deck.splitlines()) == 28
+    for master in BIAS_MASTERS:
+        for state in bias.states(master):
+            currents = {(master.name, state): (60, 10)}
+            folder = tmp_path / f"{master.name}_{''.join(map(str, state))}"
+            folder.mkdir()
+            figures = run_bias(folder, currents)
+            assert figures["boost_na"] == pytest.approx(70, rel=1e-3)
+            assert figures[f"boost_{master.name}_na"] == pytest.approx(70, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [((60, 10), (50, 15)), ((50, 15), (60, 10))])
+@pytest.mark.parametrize("where", [
+    (("bl_buf_a", (1,)), ("bl_mux2_b", (0, 0, 0))),  # first master against last
+    (("bl_mux2_a", (0, 1, 1)), ("bl_mux2_a", (1, 0, 0))),  # two states of one master
+    (("bl_nand2_b", (0, 1)), ("bl_nand2_a", (0, 1))),  # one state on both phases
 ])
-def test_bias_takes_the_worst_in_either_order(tmp_path, a1, a0, b1, b0, worst):
-    assert bias(tmp_path, a1, a0, b1, b0)["boost_na"] == pytest.approx(worst, rel=1e-3)
+def test_bias_takes_the_worst_in_either_order(tmp_path, first, second, where):
+    figures = run_bias(tmp_path, {where[0]: first, where[1]: second})
+    assert figures["boost_na"] == pytest.approx(70, rel=1e-4)
+    assert figures["vlh_path_na"] == pytest.approx(60, rel=1e-4)
+    assert figures["vll_path_na"] == pytest.approx(15, rel=1e-4)
 
 
-@pytest.mark.parametrize("vll_path", [40.1, 39.9])
-def test_bias_resolves_currents_either_side_of_the_limit(tmp_path, vll_path):
-    boost = bias(tmp_path, a1=(60, vll_path), a0=(0, 0), b1=(0, 0), b0=(0, 0))["boost_na"]
-    assert boost == pytest.approx(60 + vll_path, rel=1e-4)
+@pytest.mark.parametrize("vll_path, over", [(40.1, True), (39.9, False)])
+def test_bias_resolves_currents_either_side_of_the_limit(tmp_path, vll_path, over):
+    boost = run_bias(tmp_path, {("bl_mux2_b", (1, 0, 1)): (60, vll_path)})["boost_na"]
+    assert boost == pytest.approx(60 + vll_path, rel=1e-5)
+    assert (boost > 100) is over
 
 
 def test_bias_keeps_the_sign_of_a_reversed_current(tmp_path):
-    figures = bias(tmp_path, a1=(-5, -5), a0=(-5, -5), b1=(-5, -5), b0=(-5, -5))
-    assert figures["boost_na"] == pytest.approx(-10, rel=1e-3)
+    currents = {(master.name, state): (-5, -5) for master in BIAS_MASTERS for state in bias.states(master)}
+    assert run_bias(tmp_path, currents)["boost_na"] == pytest.approx(-10, rel=1e-3)
 
 
 def test_bias_without_a_master_fails(tmp_path):
+    cells = "\n".join(bias_cell(master, {}) for master in BIAS_MASTERS if master.name != "bl_mux2_b")
     with pytest.raises(PairedrailError):
-        run_bench(tmp_path, "bias.sp", bias_cell("bl_buf_a", (1, 1), (1, 1)))
+        run_bias(tmp_path, {}, cells=cells)
 
 
 def test_bias_with_a_port_short_fails(tmp_path):
-    cells = bias_cell("bl_buf_a", (1, 1), (1, 1)) + "\n" + bias_cell("bl_buf_b", (1, 1), (1, 1))
+    cells = "\n".join(bias_cell(master, {}) for master in BIAS_MASTERS)
+    cells = cells.replace(".subckt bl_nand2_a A A_N B B_N", ".subckt bl_nand2_a A A_N B")
     with pytest.raises(PairedrailError):
-        run_bench(tmp_path, "bias.sp", cells.replace(f"bl_buf_b {PORTS}", f"bl_buf_b {PORTS[:-4]}"))
+        run_bias(tmp_path, {}, cells=cells)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("boost_bl_nand2_b_na = ", "boost_bl_nand2_b_na = nan\n"),
+    lambda text: text.replace("boost_na = ", "boost_na = 1.5.2\nlost = "),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vll_path_na")),
+    lambda text: text + "\nboost_na = 1\n",
+])
+def test_bias_with_a_garbled_output_fails(tmp_path, garble):
+    run_bias(tmp_path, {("bl_buf_a", (1,)): (1, 1)})
+    output = (tmp_path / spice.LOG).read_text()
+    with pytest.raises(PairedrailError):
+        bias.figures(garble(output), BIAS_MASTERS)
+
+
+# BIAS MASTERS
+
+def test_bias_masters_come_from_the_registry():
+    assert {master.name: master for master in bias.masters()} == {m.name: m for m in BIAS_MASTERS}
+    assert [master.name for master in bias.masters(["bl_nand2"])] == ["bl_nand2_a", "bl_nand2_b"]
+    with pytest.raises(PairedrailError, match="unknown function bl_nosuch"):
+        bias.masters(["bl_nosuch"])
+
+
+@pytest.mark.parametrize("masters", [
+    [],
+    [BIAS_MASTERS[0], BIAS_MASTERS[0]],
+    [bias.Master("bl_buf_a", ("A", "A_N"), ("X", "X_N"), "VLH")],
+    [bias.Master("bl_buf_a", ("A", "A_N"), ("X",), "PHI")],
+])
+def test_bias_deck_rejects_a_bad_master_list(masters):
+    with pytest.raises(PairedrailError):
+        bias.deck(masters)
+
+
+def test_bias_bench_is_the_generated_deck():
+    built = next(line.split("?=")[1].split() for line in (kit.ROOT / "Makefile").read_text().splitlines()
+                 if line.startswith("CELLS ?="))
+    assert (BENCHES / "bias.sp").read_text() == bias.deck(bias.masters(built))
 
 
 # CHAIN BENCH
@@ -166,6 +264,10 @@ def test_chain_without_a_judged_stage_fails(tmp_path):
     )
     with pytest.raises(PairedrailError):
         chain(tmp_path, chain_cell("bl_buf_a", 0.9), chain_cell("bl_buf_b", 0.9), deck=short)
+    log = (tmp_path / spice.LOG).read_text()
+    assert "stage 8 has no output" in log
+    for name in ("errors", "min_swing_frac", "fmax_mhz", "sweep_ceiling_mhz"):
+        assert spice.values(log, name) == []
 
 
 def test_chain_with_an_undriven_stage_counts_errors(tmp_path):
@@ -197,7 +299,9 @@ def test_chain_data_toggles_about_half_the_cycles():
 def test_benches_command_writes_every_deck(tmp_path, capsys):
     assert cli.main(["benches", "--out-dir", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(chain_deck.DECKS)
-    assert (tmp_path / "chain_buf.sp").read_text() == chain_deck.deck()
+    for function in ("buf", "nand2", "mux2"):
+        assert (tmp_path / f"chain_{function}.sp").read_text() == chain_deck.deck(function)
+        assert (tmp_path / f"load_{function}.sp").read_text() == chain_deck.load_deck(function)
 
 
 def test_benches_command_into_a_missing_folder_fails(tmp_path, capsys):
@@ -230,7 +334,9 @@ def test_variant_runner_rejects_an_unknown_variant():
 
 def test_variant_configuration_points_at_the_variant():
     variants = load_variants()
-    config = tomllib.loads(variants.configuration("stack2"))
-    assert config["name"] == "sizing-stack2"
-    assert config["library"]["schematic"] == "benches/sizing/variants/stack2/{cell}.spice"
-    assert tomllib.loads(variants.configuration("final"))["library"]["schematic"] == "cells/*/{cell}.spice"
+    tag, text = variants.configuration("b2", "chain_buf", "ss")
+    config = tomllib.loads(text)
+    assert config["name"] == f"sizing-{tag}" and tag == "b2.chain_buf.ss"
+    assert config["library"]["schematic"] == "benches/sizing/variants/b2/{cell}.spice"
+    _, final = variants.configuration("final", "chain_buf", "ss")
+    assert tomllib.loads(final)["library"]["schematic"] == "cells/*/{cell}.spice"
