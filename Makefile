@@ -2,7 +2,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 # run the tree's own package, also in a copy of the project
 PAIREDRAIL := $(PYTHON) -m pairedrail.cli
-CELLS ?= bl_buf
+CELLS ?= bl_buf bl_nand2
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export UV_SYSTEM_CERTS ?= true
@@ -37,7 +37,7 @@ layout: venv
 	$(PAIREDRAIL) layout $(CELLS)
 
 benches: venv
-	$(PAIREDRAIL) benches --out-dir benches
+	$(PAIREDRAIL) benches --out-dir benches --cells $(CELLS)
 
 # signoff's rebuilt check compares what this writes into build/ with the committed files
 build: venv
@@ -45,7 +45,7 @@ build: venv
 	rm -f build/template.yaml
 	$(PAIREDRAIL) template --out build/template.yaml
 	$(PAIREDRAIL) vth --corner tt --corner ss --template build/template.yaml
-	$(PAIREDRAIL) benches --out-dir build/benches
+	$(PAIREDRAIL) benches --out-dir build/benches --cells $(CELLS)
 	$(PAIREDRAIL) layout $(CELLS) --gds-dir build/gds --lef-dir build/lef
 
 check: venv
