@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first review of the plan found an operating point with no power-clock frequency, Logic-supply tracks that the platform's power grid shorted to the rails, a block flow that broke the tracks with kit cells, and a library that lost to static CMOS on energy (R1 to R12). A second reading of the plan and its specification gave four more cases (S1 to S4). Each row gives the fix that the project carries and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, and signoff/pending holds the item until it lands.
+The first review of the plan found an operating point with no power-clock frequency, Logic-supply tracks that the platform's power grid shorted to the rails, a block flow that broke the tracks with kit cells, and a library that lost to static CMOS on energy (R1 to R12). A second reading of the plan and its specification gave four more cases (S1 to S4). A second review round took the clocked Boost stage of the first bl_buf and found that it fails a bl_mux2 chain at ss, that a stage takes almost no wiring beyond the bench's own, and that the energy figure credited charge which a bias generator cannot return (R13 to R20). Each row gives the fix that the project carries and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, and signoff/pending holds the item until it lands.
 
 Review findings
 ---------------
@@ -105,3 +105,76 @@ These four cases came from reading the plan and its specification, with nothing 
      - The energy row did not fix the data activity, so a busier pattern raises the kit chain's switching energy and lets a losing boost chain pass.
      - Both chains get the same seeded random sequence with data toggling in half of the cycles, a stated select activity and a stated cycle count.
      - doc/design.rst states the stimulus. The energy bench stands in signoff/pending. A probe of eight sg13g2_mux2_1 cells on the kit's schematic netlist at tt and 250 MHz (benches/probes/s4_kit_mux2_activity.py writes the deck, run with ngspice in build/probe_s4) drew 4.67 fJ per stage and cycle with a seeded random sequence toggling in 14 of 32 cycles and 10.64 fJ with 0101, the same 10.6 fJ per toggle in both, so the case holds.
+
+Second round: the clocked Boost stage
+-------------------------------------
+
+The cases come from the review's decks and probes (Design review of the architecture, Second round: the clocked Boost stage), and the figures in them are the review's own. Where a row says a run is not made yet, signoff/pending holds the named item until its part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 24 24 24 18
+
+   * - Id
+     - Severity
+     - Case
+     - Fix
+     - Test or run
+     - Part that brings it
+   * - R13
+     - high
+     - An eight-stage bl_mux2 chain with bl_buf's clocked Boost stage gave 38 of 240 bits wrong or weak at 250 MHz and ss with 2 fF per rail, where the same Logic stage on a plain pair gave none. The series devices cut off with the outputs beyond vll and vlh, and the Logic stage starts from there.
+     - The Logic and Boost stages are designed again on bl_mux2 before more cells are drawn, with bl_mux2's chain at 250 MHz at ss with 4 fF per rail as the target, and the new stage is reviewed again. One generator draws every boost function from its schematic and its definition file (cells/FUNCTION/definition.json). pairedrail/schematic.py reads the chains, pairedrail/boost.py places them and pairedrail/route.py routes the channel between the strips.
+     - The sizing bench is the eight-stage bl_mux2 chain of benches/chain_mux2.sp, written by pairedrail/chain.py and run on the schematic. doc/sizing.rst records the chosen stage and its figures. The row fmax_bl_mux2 at tt and ss and the 4 fF load rows on extracted cells are not run yet.
+     - bl_mux2 (pairedrail:spec:fmax_bl_mux2, the load rows and the bl_mux2 cell rows in signoff/pending). The review of the new stage is recorded under Stage review.
+   * - R14
+     - high
+     - The extracted bl_buf passed 250 MHz at ss with 2 fF per rail and failed it with 6 fF (175 MHz), which leaves almost no wiring beyond the bench's own. A second receiver's input pin is of the order of 2 fF, so a fanout of two or a shared select fails.
+     - A design target of 4 fF of wiring per rail at 250 MHz at tt and ss for every boost output, max_capacitance in Liberty from 250 MHz cascades, and drivers of its own for each shared select in the block.
+     - A load row per function gives the largest wiring per rail at 250 MHz, swept in 1 fF steps from 2 fF, and must reach 4 fF. benches/load_buf.sp, load_nand2.sp and load_mux2.sp are written by pairedrail/chain.py. signoff's Liberty checks and the block's max_capacitance check are not run yet.
+     - The load rows stand in signoff/pending. max_capacitance and the Liberty checks come with characterisation and demo_busmux (pairedrail:liberty:run, project:block:max_capacitance, pairedrail:routed:run).
+   * - R15
+     - high
+     - The energy figure credited the charge that the cells push into vll. bl_buf sinks 1.95 fC per stage and cycle into vll at 250 MHz and tt, and a trial bl_mux2 counted 3.25 fJ with that credit and 4.35 fJ without it against 4.4 fJ for the kit chain, although a DC bias generator cannot return that energy.
+     - The energy row keeps the specification's definition, with returned charge counted on every source. Beside it the bench prints the figure with no credit for a net DC sink as a row of its own, and the vll sink current per stage as a requirement on the bias generator. The kit chain carries the same load on every stage.
+     - pairedrail/energy.py prints the credited figure, the figure with no credit for a DC sink and the vll sink current. tests/test_energy.py includes a DC source that charges a capacitor through a resistor, judged against C V^2, and checks that the kit chain's deck carries the bl_mux2 chain's stimulus and 2 fF on every stage. The energy rows are not run yet.
+     - The energy bench of step 4 (pairedrail:spec:energy_vs_kit, pairedrail:spec:energy_vs_kit_half, project:command:energy).
+   * - R16
+     - medium
+     - The extracted bl_buf chain gave wrong bits at 250 MHz and ss at all four points of plus and minus 10 percent internal and external skew. At tt all four points passed with a least swing of 0.81 VDD, judged at the stage's own power-clock peak.
+     - The skew target stays at tt, as the specification states. Every bench judges a stage at its own power-clock's peak, and the skew figure at ss is printed.
+     - The chain benches judge every stage at its Boost peak. The shmoo at tt (binding) and at ss (printed) is not run yet.
+     - The ring (pairedrail:spec:skew_10pct, project:command:shmoo).
+   * - R17
+     - medium
+     - signoff judges setup and hold on the cell's own outputs and fails a table that is looser than its own point, so a setup judged by a fanout stage (R9) would fail the arcs check.
+     - Liberty setup and hold follow signoff's definition. A project bench applies the data at the Liberty's setup with a fanout stage on the other phase and must see 0.8 VDD of correct swing.
+     - signoff's arcs check and the fanout setup bench. Neither is run yet.
+     - Characterisation (pairedrail:arcs:run, project:test:fanout_setup).
+   * - R18
+     - high
+     - In a block of 48 bl_buf cells at 55 percent utilisation, unfilled gaps split each track into 30 segments and let 21 Metal2 routes cross a track band, and pdngen reached only 5 to 14 of the 30 segments. X pins 0.21 um wide lay on a 0.42 um Metal2 track in only some placements.
+     - The boost rows are filled after detailed placement, bl_tap is FIXED and at least 8 sites wide with a pdngen instance grid on the taps, and signal pins are at least 0.63 um wide.
+     - The generator draws every signal pin at least 0.68 um wide along the row inside the pin band (PIN in pairedrail/boost.py). No test reads the width back from a drawn cell yet. The block's placement check and routed check are not run yet.
+     - The pin width came with the generator. The fill, the taps and both checks come with demo_busmux (project:block:placement_check, pairedrail:routed:run, the bl_tap and bl_fill rows).
+   * - R19
+     - high
+     - In about 40 variants of bl_mux2 with the Logic PMOS wells on VDD, no Logic-stage change on the clocked Boost stack met 250 MHz at ss with 4 fF per rail, and a well on vlh breaks the rule that wells and substrate sit on VDD and VSS. One point met all three targets with no margin, and a fanout of two fit at 4 fF in no variant.
+     - Step 2 starts from that point and keeps the wells on VDD and VSS. A function whose output feeds two inputs uses a second stage or a stronger buffer.
+     - benches/chain_mux2.sp on the schematic, with the chosen stage and its figures in doc/sizing.rst. The chain and load rows on extracted cells are not run yet. The block's max_capacitance check will judge an output that feeds two inputs.
+     - bl_mux2 (pairedrail:spec:fmax_bl_mux2, the load rows and the bl_mux2 cell rows). The max_capacitance check comes with characterisation and demo_busmux (project:block:max_capacitance).
+   * - R20
+     - medium
+     - The pseudo-NMOS variant met 250 MHz at ss with 4 fF on bl_mux2 only because its clocked PMOS header fights the conducting NMOS tree through the whole Logic phase. It drew 18 uA per cell at tt and 13.9 fJ per stage and cycle without credit, against 5.96 fJ for the kit chain.
+     - The pseudo-NMOS variant stays later work and is no fallback for the central cells. It will be judged by the same energy row and by its Logic stage's static current.
+     - None yet.
+     - The later pseudo-NMOS study (project:study:pseudo_nmos).
+
+Stage review
+------------
+
+The plan gives the new stage to a reviewer who had no part in it once a candidate meets all three targets
+on the schematic: bl_mux2 right at 250 MHz at ss with 4 fF per rail with margin for extraction, at most
+100 nA of static current at tt, and less energy than the kit chain. No candidate of the sizing study meets
+the first (doc/sizing.rst), so that review has not been held. It stays open with the bl_mux2 rows in
+signoff/pending, and the stage's misses are listed there with their measured figures.

@@ -23,7 +23,7 @@ The specification's part of the configuration (kind, kit, both corners with thei
 
 ## Status
 
-bl_buf_a and bl_buf_b (6.72 um, 14 sites) are drawn, extracted and judged by `signoff run signoff/pairedrail.toml`. drc, lvs, pex, lef, original, abutment and rebuilt pass for both masters. On the extracted cells the Boost stage draws 0.018 nA in a held Logic phase at tt (limit 100 nA), and the eight-stage bl_buf chain is right at every Boost peak up to 450 MHz at tt and 250 MHz at ss (binding 250 MHz). doc/sizing.rst gives the sizes and how they were found. Liberty, Verilog, the other cells, the ring, shmoo and energy benches and demo_busmux are not built yet, and signoff/pending lists each of them.
+One generator draws every boost function from its definition and schematics (doc/adding_a_function.rst). bl_buf_a and bl_buf_b (19.68 um, 41 sites) and bl_nand2_a and bl_nand2_b (24.96 um, 52 sites) are drawn, extracted and judged by `signoff run signoff/pairedrail.toml`, and drc, lvs, pex, lef, original, abutment and rebuilt pass for all four. bl_mux2 has its schematics and benches, but its nets do not fit the channel between the strips yet. The Logic and Boost stage was designed again on bl_mux2 (doc/sizing.rst). On the extracted cells the Boost stage draws 91.9 nA in a held Logic phase at tt (limit 100 nA), and the chains reach 350 MHz (bl_buf) and 250 MHz (bl_nand2) at tt but are wrong at 250 MHz at ss. signoff/pending lists these figures, bl_mux2, Liberty, Verilog, the other cells, the ring, shmoo and energy benches and demo_busmux.
 
 ## Commands
 
@@ -31,13 +31,13 @@ bl_buf_a and bl_buf_b (6.72 um, 14 sites) are drawn, extracted and judged by `si
 |---|---|
 | `make template` | writes template.yaml (row height, site, rails, the four tracks, pin band, escape tracks, strap, corners) from the kit's technology and cell LEF, after checking the track stack |
 | `pairedrail vth --corner tt` | measures Vth of sg13_lv_nmos and sg13_lv_pmos with and without body bias, cross-checks it, and writes vlh and vll of that corner into template.yaml |
-| `pairedrail layout CELL...` | draws both masters of each function into build/gds and writes their LEF into lef/ |
-| `pairedrail benches` (`make benches`) | writes the generated bench decks (benches/chain_buf.sp) |
+| `pairedrail layout CELL...` | draws both masters of each function (or the masters named) with the one generator of every boost function, into build/gds, and writes their LEF into lef/ |
+| `pairedrail benches` (`make benches`) | writes the generated bench decks: the chain and load decks of every function and the bias deck of the functions built (benches/chain_*.sp, load_*.sp, bias.sp) |
 | `pairedrail char`, `shmoo`, `energy` | not built yet, and signoff/pending lists them |
 
 ## Where we differ from the specification
 
-- The Boost stage is not the paper's plain cross-coupled pair. Each cross-coupled device reaches its power-clock through a series device gated by the other clock, which holds the static current of a held Logic phase far under the 100 nA limit. Longer Boost channels, which the plan allows for this, raise the current of the kit's lv NMOS instead of lowering it (doc/sizing.rst).
+- The Boost stage is not the paper's plain cross-coupled pair. Its PMOS side is a plain pair, and each NMOS reaches the complement clock through a series device gated by the master's own clock, which holds the static current of a held Logic phase under the 100 nA limit. Longer Boost channels, which the plan allows for this, raise the current of the kit's lv NMOS instead of lowering it (doc/sizing.rst).
 - Straps run vertically on Metal4, landing through Metal3 pads in bl_tap. The specification names Metal3, which is horizontal in SG13G2 and would cut both pin-escape tracks of every row it crosses. template.yaml keeps both the strap layer and the specification's layer.
 - Characterisation runs one ngspice session per corner in each worker, with the cells shared among the workers, rather than one session per corner.
 - The specification defines the Logic supplies from "the" threshold of sg13_lv_nmos and sg13_lv_pmos. We take the mean of the two no-bias thresholds, so vlh and vll stay symmetric about VDD/2.
