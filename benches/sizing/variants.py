@@ -1,17 +1,29 @@
 import argparse
+import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from pairedrail import files
+from pairedrail import bias, chain, energy, files
+from pairedrail.errors import PairedrailError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CONFIG = ROOT / "signoff" / "pairedrail.toml"
-VARIANTS = Path(__file__).resolve().parent / "variants"
+SIZING = Path(__file__).resolve().parent
+VARIANTS = SIZING / "variants"
 SCRATCH = ROOT / "build" / "sizing" / "variants"
 SCHEMATIC = 'schematic = "cells/*/{cell}.spice"'
-BENCHES = ("bias", "chain_buf")
+WIRE = re.compile(r"^\.param wire = \S+$", re.M)
+SWEEP = re.compile(r"^  let f = \S+ \+ run\*\S+$", re.M)
+MASTER = re.compile(r"\b(bl_[a-z0-9]+_[ab])\s*$")
+SUPPLIES = ("PHI", "PHIB", "VLH", "VLL", "VDD", "VSS")
+BOOST = {"a": "PHI", "b": "PHIB"}
+SIZING_DECKS = {"flip_mux2": SIZING / "flip_mux2.sp"}
+GENERATED = ("energy_mux2",)
+MINUTES = 180
+FIGURE = re.compile(r"^[a-z][a-z0-9_]* = \S+$", re.M)
+AT = re.compile(r"^[a-z][a-z0-9_]*=[-+0-9.eE]+$")
 
 
 def fail(message):
@@ -23,8 +35,130 @@ def names():
     return sorted(path.name for path in VARIANTS.iterdir() if path.is_dir()) + ["final"]
 
 
-def configuration(name):
-    """The project's configuration under a name of its own, with the variant's schematics."""
+def project_benches(text):
+    config = tomllib.loads(text)
+    return {bench["name"]: ROOT / bench["deck"] for bench in config.get("bench", []) if "deck" in bench}
+
+
+def masters_of(deck):
+    """The boost masters that a deck instantiates."""
+    found = set()
+    for line in deck.splitlines():
+        if line[:1] in "Xx":
+            match = MASTER.search(line)
+            if match:
+                found.add(match.group(1))
+    return found
+
+
+def read_master(path):
+    """The bias bench's view of a master from the .subckt line of its schematic."""
+    name = path.stem
+    lines = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".subckt")]
+    if len(lines) != 1 or len(lines[0]) < 2 or lines[0][1] != name:
+        fail(f"{path.relative_to(ROOT)} has no single .subckt line for {name}")
+    ports = lines[0][2:]
+    if tuple(port.upper() for port in ports[-len(SUPPLIES):]) != SUPPLIES or len(ports) < len(SUPPLIES) + 4:
+        fail(f"{path.relative_to(ROOT)} does not end its ports in two outputs and {' '.join(SUPPLIES)}")
+    signals = ports[:-len(SUPPLIES)]
+    try:
+        return bias.check(bias.Master(name, tuple(signals[:-2]), tuple(signals[-2:]), BOOST[name[-1]]))
+    except PairedrailError as error:
+        fail(str(error))
+
+
+# DECKS
+
+def energy_deck(wire_ff):
+    """The bl_mux2 chain at 250 MHz with the energy of every source over the kit chain's window.
+
+    The ninth stage loads the eighth and has sources of its own, so that, as in the kit chain, only
+    the eight judged stages are counted.
+    """
+    function = chain.FUNCTIONS["mux2"]
+    stages = chain.plan(function)
+    lines = chain.header(function, stages, "bl_mux2 chain of 8 stages at 250 MHz, energy of every source")
+    load = f"X{chain.STAGES + 1} "
+    for line in chain.circuit(function, stages, "250e6"):
+        if line.startswith(".param wire"):
+            line = f".param wire = {wire_ff:g}f"
+        if line.startswith(load):
+            words = line.split()
+            words[-7:-2] = ["phi_load", "phib_load", "vlh_load", "vll_load", "vdd_load"]
+            lines += [
+                "* the load stage has sources of its own, outside the energy",
+                "VVDD_LOAD vdd_load 0 {vdd}",
+                "VVLH_LOAD vlh_load 0 {vlh}",
+                "VVLL_LOAD vll_load 0 {vll}",
+                "VPHI_LOAD phi_load 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)",
+                "VPHIB_LOAD phib_load 0 sin({vdd/2} {vdd/2} {freq} 0 0 90)",
+            ]
+            line = " ".join(words)
+        lines.append(line)
+
+    period = 1 / energy.KIT_FREQ
+    start, stop = energy.kit_window(chain.FILL, chain.CYCLES)
+    cycles = round(stop - start)
+    sources = [
+        energy.Source("phi", "VPHI", "phi", "clock"),
+        energy.Source("phib", "VPHIB", "phib", "clock"),
+        energy.Source("vlh", "VVLH", "vlh", "dc"),
+        energy.Source("vll", "VVLL", "vll", "dc"),
+        energy.Source("vdd", "VVDD", "vdd", "dc"),
+    ]
+    share = chain.STAGES * cycles
+    lines += [
+        "",
+        ".control",
+        f"tran {period / chain.POINTS:g} {(chain.CYCLES + chain.STAGES / 2 + 0.5) * period:g} 0 {period / 200:g}",
+    ]
+    lines += energy.control(sources, start * period, stop * period)
+    # A DC source that delivers negative energy sinks charge, which the no-credit figure counts as zero.
+    lines += [
+        "* PER STAGE AND CYCLE",
+        f"let energy_fj = (e_phi_fj + e_phib_fj + e_vlh_fj + e_vll_fj + e_vdd_fj)/{share}",
+        "let dc_fj = 0",
+        "if e_vlh_fj > 0",
+        "  let dc_fj = dc_fj + e_vlh_fj",
+        "end",
+        "if e_vll_fj > 0",
+        "  let dc_fj = dc_fj + e_vll_fj",
+        "end",
+        "if e_vdd_fj > 0",
+        "  let dc_fj = dc_fj + e_vdd_fj",
+        "end",
+        f"let energy_no_credit_fj = (e_phi_fj + e_phib_fj + dc_fj)/{share}",
+        f"let vll_sink_ua = -e_vll_fj*1e-15/v(vll)[0]/{cycles * period:g}/{chain.STAGES}*1e6",
+        'echo "energy_fj = $&energy_fj"',
+        'echo "energy_no_credit_fj = $&energy_no_credit_fj"',
+        'echo "vll_sink_ua = $&vll_sink_ua"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edited(deck, path, wire_ff, start_mhz, step_mhz):
+    text = deck.read_text()
+    if wire_ff is not None:
+        if len(WIRE.findall(text)) != 1:
+            fail(f"{deck.relative_to(ROOT)} has no single line '.param wire = ...', so --wire cannot set it")
+        text = WIRE.sub(f".param wire = {wire_ff:g}f", text)
+    if start_mhz is not None or step_mhz is not None:
+        found = SWEEP.findall(text)
+        if len(found) != 1:
+            fail(f"{deck.relative_to(ROOT)} has no single frequency sweep line, so --start and --step cannot set it")
+        start = (start_mhz if start_mhz is not None else chain.START_MHZ) * 1e6
+        step = (step_mhz if step_mhz is not None else chain.STEP_MHZ) * 1e6
+        text = SWEEP.sub(f"  let f = {start:g} + run*{step:g}", text)
+    files.replace(path, text)
+    return text
+
+
+# CONFIGURATION
+
+def configuration(name, bench, corner, wire_ff=None, start_mhz=None, step_mhz=None):
+    """The project's configuration under a name of its own, with the variant's schematics and the bench's deck."""
     if name not in names():
         fail(f"no variant '{name}' (variants: {', '.join(names())})")
     if not CONFIG.is_file():
@@ -32,35 +166,112 @@ def configuration(name):
     text = CONFIG.read_text()
     if text.count(SCHEMATIC) != 1:
         fail(f"{CONFIG.relative_to(ROOT)} has no single line {SCHEMATIC}")
+    try:
+        benches = project_benches(text)
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{CONFIG.relative_to(ROOT)} does not read as TOML: {error}")
+    known = sorted({*benches, *SIZING_DECKS, *GENERATED})
+    if bench not in known:
+        fail(f"no bench '{bench}' (benches: {', '.join(known)})")
+
+    folder = ROOT / "cells" if name == "final" else VARIANTS / name
+    # one tag per run, since signoff refuses a second run in a folder that is in use
+    tag = f"{name}.{bench}.{corner}" + ("" if wire_ff is None else f".{wire_ff:g}f")
+    tag += "" if start_mhz is None else f".from{start_mhz:g}"
+    tag += "" if step_mhz is None else f".by{step_mhz:g}"
+    path = SCRATCH / f"{tag}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # the deck to run
+    if bench in GENERATED:
+        if start_mhz is not None or step_mhz is not None:
+            fail(f"bench '{bench}' runs at 250 MHz only, so it takes no --start or --step")
+        try:
+            deck = energy_deck(chain.WIRE_FF if wire_ff is None else wire_ff)
+        except PairedrailError as error:
+            fail(str(error))
+        files.replace(path, deck)
+    elif bench == "bias" and name != "final":
+        if wire_ff is not None or start_mhz is not None or step_mhz is not None:
+            fail("the bias bench takes no --wire, --start or --step")
+        # The variant's own masters only, so that variants of one function keep working.
+        chosen = [read_master(path) for path in sorted(folder.glob("bl_*_[ab].spice"))]
+        try:
+            deck = bias.deck(chosen)
+        except PairedrailError as error:
+            fail(f"variant '{name}': {error}")
+        files.replace(path, deck)
+    else:
+        source = SIZING_DECKS.get(bench) or benches[bench]
+        if not source.is_file():
+            fail(f"bench '{bench}' has no deck {source.relative_to(ROOT)}")
+        deck = edited(source, path, wire_ff, start_mhz, step_mhz)
+
     if name != "final":
-        folder = VARIANTS / name
-        for master in ("bl_buf_a", "bl_buf_b"):
-            if not (folder / f"{master}.spice").is_file():
-                fail(f"variant '{name}' has no {master}.spice")
+        missing = sorted(master for master in masters_of(deck) if not (folder / f"{master}.spice").is_file())
+        if missing:
+            fail(f"variant '{name}' has no {', '.join(m + '.spice' for m in missing)}, which bench '{bench}' needs")
         text = text.replace(SCHEMATIC, f'schematic = "{folder.relative_to(ROOT)}/{{cell}}.spice"')
-    text = f'name = "sizing-{name}"\n' + text
+
+    # point the bench at the deck, or add it
+    entry = f'\n[[bench]]\nname = "{bench}"\ndeck = "{path.relative_to(ROOT)}"\nminutes = {MINUTES}\n'
+    block = re.compile(r'\n\[\[bench\]\]\nname = "' + re.escape(bench) + r'"\ndeck = "[^"]*"\n')
+    if bench in benches:
+        if len(block.findall(text)) != 1:
+            fail(f"{CONFIG.relative_to(ROOT)} has no single [[bench]] block for '{bench}' of name and deck lines")
+        text = block.sub(lambda _: entry, text)
+    else:
+        text += entry
+    text = f'name = "sizing-{tag}"\n' + text
     try:
         tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        fail(f"{CONFIG.relative_to(ROOT)} does not read as TOML: {error}")
-    return text
+        fail(f"the configuration for '{tag}' does not read as TOML: {error}")
+    return tag, text
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run a bl_buf bench through signoff on one sizing variant.")
-    parser.add_argument("name", help="a folder under benches/sizing/variants, or final for cells/bl_buf")
-    parser.add_argument("--bench", default="bias", choices=BENCHES)
+    parser = argparse.ArgumentParser(description="Run a bench through signoff on one sizing variant's schematics.")
+    parser.add_argument("name", help="a folder under benches/sizing/variants, or final for cells/")
+    parser.add_argument("--bench", default="bias", help="a bench of signoff/pairedrail.toml, flip_mux2 or energy_mux2")
     parser.add_argument("--corner", default="tt", choices=("tt", "ss"))
+    parser.add_argument("--wire", type=float, metavar="FF", help="wiring per rail and stage in fF (decks with .param wire)")
+    parser.add_argument("--start", type=float, metavar="MHZ", help="first frequency of a chain deck's sweep")
+    parser.add_argument("--step", type=float, metavar="MHZ", help="step of a chain deck's sweep")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="passed to signoff sim, e.g. vlh=0.80 for an operating point away from the corner's")
     args = parser.parse_args()
+    for option in ("wire", "start", "step"):
+        value = getattr(args, option)
+        if value is not None and not value > 0:
+            fail(f"--{option} must be positive, not {value:g}")
 
-    path = SCRATCH / f"{args.name}.toml"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    files.replace(path, configuration(args.name))
+    for setting in args.at:
+        if not AT.match(setting):
+            fail(f"--at {setting} is not NAME=VALUE with one number")
+    tag, text = configuration(args.name, args.bench, args.corner, args.wire, args.start, args.step)
+    tag += "".join(f".{setting.replace('=', '')}" for setting in args.at)
+    text = re.sub(r'^name = "[^"]*"', f'name = "sizing-{tag}"', text, count=1)
+    path = SCRATCH / f"{tag}.toml"
+    files.replace(path, text)
+    log = ROOT / "build" / "signoff" / f"sizing-{tag}.sim.{args.bench}" / "spec" / args.bench / args.corner / "run.log"
+    log.unlink(missing_ok=True)
     command = ["signoff", "sim", str(path.relative_to(ROOT)), args.bench, "--schematic", "--corner", args.corner]
+    for setting in args.at:
+        command += ["--at", setting]
     try:
         result = subprocess.run(command, cwd=ROOT)
     except FileNotFoundError:
         fail("signoff not found on PATH")
+
+    # signoff summarises only the figures that a row judges, so print every figure of the run
+    if not log.is_file():
+        fail(f"the run left no log at {log.relative_to(ROOT)}")
+    figures = FIGURE.findall(log.read_text())
+    if not figures:
+        fail(f"{log.relative_to(ROOT)} holds no figure")
+    for figure in figures:
+        print(figure)
     sys.exit(result.returncode)
 
 
