@@ -32,8 +32,8 @@ Files, in order
 
    The characteriser and the Verilog writer read the same file when they come.
 
-2. **cells/FUNCTION/FUNCTION_a.spice and FUNCTION_b.spice.** Written by hand and sized on the schematic
-   benches first (doc/sizing.rst). The ports are the definition's pins followed by PHI PHIB VLH VLL VDD VSS.
+2. **cells/FUNCTION/FUNCTION_a.spice and FUNCTION_b.spice.** Written as SPICE, never derived from the
+   layout, and sized on the schematic benches first (doc/sizing.rst). The ports are the definition's pins followed by PHI PHIB VLH VLL VDD VSS.
    The _b master is the _a master with PHI and PHIB exchanged. The generator draws this class of circuit:
 
    - each output rail's pull-up is one or more PMOS chains from VLH through the data devices to a header on

@@ -225,7 +225,8 @@ def place(stage, row):
             for k, island in enumerate(strip):
                 if island[side].net != stage.rails[r // 2]:
                     strip[k] = island[::-1]
-            strip.reverse() if r == 2 else None
+            if r == 2:
+                strip.reverse()
     lengths = [[_length(strip) for strip in region] for region in regions]
     x = MARGIN
     strips = ([], [])
@@ -300,7 +301,6 @@ class Cell:
                          {POLY: POLY_ROWS, METAL: METAL_ROWS}, CONTACT_ROWS, UNDER_TRACKS)
         self.drawing = devices.Drawing()
         self.rows = {}  # (strip, island, item): contact rows
-        self.pins = {}
 
     # STRIPS
 
@@ -336,11 +336,8 @@ class Cell:
 
     def direct(self, s, net):
         """The y of the via that joins a contact of this net in strip s to its track, or None."""
-        if net == "VLH" and s == 0 or net == "VLL" and s == 1:
-            return self.tracks[net]
-        if net == "PHI" and s == 0 or net == "PHIB" and s == 1:
-            return self.tracks[net]
-        return None
+        over = {0: ("VLH", "PHI"), 1: ("VLL", "PHIB")}  # the tracks that lie over each strip
+        return self.tracks[net] if net in over[s] else None
 
     def route(self):
         self._draw_strips()

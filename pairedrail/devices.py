@@ -38,7 +38,6 @@ RULES = {
 }
 
 # ROW CONVENTIONS OF THE KIT'S CELLS
-NWELL_BOTTOM = 1750  # every kit row's NWell edge, so that kit cells abut
 TIE_HEIGHT = 300  # Activ of the well and substrate ties, centred on the rails
 TIE_PITCH = 480  # tie contacts at the middle of every site
 IMPLANT_OVERHANG = 70  # pSD past the cell's sides
@@ -52,7 +51,7 @@ GRID = 5
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 CONTACT = RULES["Cnt_a"]
 ACTIV_PAD = CONTACT + 2 * RULES["Cnt_c"]  # least Activ around one contact
-POLY_PAD = CONTACT + 2 * RULES["Cnt_d"]
+POLY_PAD = CONTACT + 2 * RULES["Cnt_d"]  # least GatPoly around one contact
 ROW_PITCH = CONTACT + RULES["Cnt_b"]
 
 
@@ -379,13 +378,6 @@ def _activ(drawing, x0, x1, interval):
     drawing.box("Activ", x0, interval[0], x1, interval[1])
 
 
-def poly_contact(drawing, x, y0):
-    """Cont on GatPoly with its lower edge at y0, inside a pad of GatPoly."""
-    half = CONTACT // 2
-    drawing.box("Cont", x - half, y0, x + half, y0 + CONTACT)
-    drawing.box("GatPoly", x - POLY_PAD // 2, y0 - RULES["Cnt_d"], x + POLY_PAD // 2, y0 + CONTACT + RULES["Cnt_d"])
-
-
 # WELLS AND TIES
 
 def draw_ties(drawing, width, vss, vdd):
@@ -399,7 +391,7 @@ def draw_ties(drawing, width, vss, vdd):
     drawing.box("pSD", -IMPLANT_OVERHANG, vss - implant, width + IMPLANT_OVERHANG, vss + implant)
 
 
-def draw_wells(drawing, width, vdd, bottom=NWELL_BOTTOM):
+def draw_wells(drawing, width, vdd, bottom):
     """NWell from bottom over the PMOS half and the well tie, pSD over the PMOS strip."""
     well_top = vdd + TIE_HEIGHT // 2 + RULES["NW_e"]
     overhang = RULES["NW_e"]

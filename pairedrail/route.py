@@ -4,13 +4,14 @@ import numpy as np
 from scipy.sparse import csr_matrix
 from scipy.sparse.csgraph import dijkstra
 
+from .devices import CONTACT, POLY_PAD, RULES
 from .errors import PairedrailError
 
 POLY, METAL = 0, 1
 LAYERS = (POLY, METAL)
-SPACE = {POLY: 180, METAL: 180}  # Gat.b, M1.b
-WIRE = {POLY: 65, METAL: 80}  # half widths
-PAD = {POLY: 150, METAL: 130}  # half sizes of the pads at a contact
+SPACE = {POLY: RULES["Gat_b"], METAL: RULES["M1_b"]}
+WIRE = {POLY: RULES["Gat_a"] // 2, METAL: RULES["M1_a"] // 2}  # half widths
+PAD = {POLY: POLY_PAD // 2, METAL: CONTACT // 2 + RULES["M1_c1"]}  # half sizes of the pads at a contact
 # Metal1 runs along the row and poly across it, so that each crosses the other's runs
 COST = {(POLY, "h"): 6, (POLY, "v"): 2, (METAL, "h"): 1, (METAL, "v"): 6}
 CONTACT_COST = 8
@@ -50,7 +51,7 @@ class Grid:
         return -(-margin // self.pitch) - 1
 
 
-def _dilate(grid, mask, radius):
+def _dilate(mask, radius):
     """Nodes within radius steps, in both directions, of a set node."""
     if not mask.any():
         return np.zeros_like(mask)
@@ -118,8 +119,8 @@ class Router:
         contact = np.zeros(shape, bool)
         for layer in LAYERS:
             w, p, s = WIRE[layer], PAD[layer], SPACE[layer]
-            wire[layer] = _dilate(g, nodes[layer], g.reach(s + 2 * w)) | _dilate(g, contacts, g.reach(s + w + p))
-            contact |= _dilate(g, nodes[layer], g.reach(s + w + p)) | _dilate(g, contacts, g.reach(s + 2 * p))
+            wire[layer] = _dilate(nodes[layer], g.reach(s + 2 * w)) | _dilate(contacts, g.reach(s + w + p))
+            contact |= _dilate(nodes[layer], g.reach(s + w + p)) | _dilate(contacts, g.reach(s + 2 * p))
         if route.get("pin"):
             pin_wire, pin_contact = self._rect_maps([(None, METAL, *route["pin"])])
             wire[METAL] |= pin_wire[METAL]
