@@ -36,14 +36,17 @@ SUPPLIES = {0: "VLH", 1: "VLL"}
 KEEP = {0: (2710, P_BOTTOM + W_MAX[PMOS]), 1: (N_TOP - W_MAX[NMOS], 730)}
 PAD_HEIGHT = {0: 2870 + RULES["Cnt_c"] - P_BOTTOM, 1: N_TOP - 570 + RULES["Cnt_c"]}
 
-# CHANNEL GRID
-ROW0 = 1040
-ROWS = 17
-POLY_ROWS = (1, 15)
-METAL_ROWS = (0, 16)
-CONTACT_ROWS = tuple(range(2, 15))
-PIN_ROWS = tuple(range(4, 16))
-UNDER_TRACKS = (0, 1, 2, 15, 16)  # Metal1 rows under the PHIB and PHI tracks
+# ROUTING GRID
+# The channel's 17 rows run from 1040 to 2400. Metal1 may also run over either strip wherever it holds no
+# contact, from the row that keeps clear of the VSS rail to the one that keeps clear of the VDD rail.
+BELOW = 6
+ROW0 = 1040 - BELOW * PITCH
+ROWS = 33
+CHANNEL = (BELOW, BELOW + 16)  # edge rows of the channel, where the strips' contact columns join it
+POLY_ROWS = (BELOW + 1, BELOW + 15)
+CONTACT_ROWS = tuple(range(BELOW + 2, BELOW + 15))
+PIN_ROWS = tuple(range(BELOW + 4, BELOW + 16))
+UNDER = 170  # a Metal1 row this close to a clock track couples to it
 
 
 @dataclass
@@ -297,8 +300,11 @@ class Cell:
         self.sites = {}
         self.width = width
         self.tracks = {name: sum(y) // 2 // devices.GRID * devices.GRID for name, y in row.tracks.items()}
+        # rows that couple to a clock track or lie over a strip (and the PMOS strip's well) cost more
+        costly = tuple(j for j in range(ROWS) if not CHANNEL[0] <= j <= CHANNEL[1] or any(
+            row.tracks[name][0] - UNDER <= ROW0 + j * PITCH <= row.tracks[name][1] + UNDER for name in ("PHI", "PHIB")))
         self.grid = Grid(0, ROW0, PITCH, width // PITCH + 1, ROWS,
-                         {POLY: POLY_ROWS, METAL: METAL_ROWS}, CONTACT_ROWS, UNDER_TRACKS)
+                         {POLY: POLY_ROWS, METAL: (0, ROWS - 1)}, CONTACT_ROWS, costly)
         self.drawing = devices.Drawing()
         self.rows = {}  # (strip, island, item): contact rows
 
@@ -345,7 +351,7 @@ class Cell:
         fixed = []
         terminals = {}
         anchors = {}
-        top, bottom = METAL_ROWS[1], METAL_ROWS[0]
+        bottom, top = CHANNEL
         for s, item, (low, high) in self.columns():
             routed = item.net not in ("VLH", "VLL")
             if s == 0:
@@ -372,8 +378,10 @@ class Cell:
                 node = (POLY, item.x // PITCH, POLY_ROWS[0])
             terminals.setdefault(device.g, []).append([node])
         self.sites = self._sites()
+        pads = {}
         for name, nodes in self.sites.items():
             anchors.setdefault(name, []).extend(sorted(nodes))
+            pads[name] = {node: via_pad(name, g.x(node[1]), self.tracks[name]) for node in nodes}
         # the cell's sides keep routes half a space from whatever abuts them
         for layer in (POLY, METAL):
             fixed.append(("", layer, -10 * self.width, -10 * self.width, -RULES["M1_b"] // 2, 10 * self.width))
@@ -383,7 +391,8 @@ class Cell:
         places = {name: self._pin_places(fixed, name) for name in signals}
         clocks = [name for name in ("PHI", "PHIB") if name in terminals]
         order = clocks + list(self.function.outputs) + sorted(self.function.inputs, key=lambda n: -len(terminals[n]))
-        nets = [Net(name, terminals[name], anchors.get(name, []) if name in clocks else [], places.get(name, []))
+        nets = [Net(name, terminals[name], anchors.get(name, []) if name in clocks else [], places.get(name, []),
+                    pads.get(name, {}))
                 for name in order]
         self.router = router
         try:
@@ -393,11 +402,12 @@ class Cell:
         self.fixed = fixed
 
     def _sites(self):
-        """Channel nodes under which a via may drop to each clock track, clear of the strip's other contacts."""
+        """Nodes on each clock track where a route may end in a via, clear of the strip's other contacts."""
         g = self.grid
         reach = VIA_METAL + RULES["M1_b"] + SQUARE
         sites = {}
-        for name, s, j in (("PHI", 0, METAL_ROWS[1]), ("PHIB", 1, METAL_ROWS[0])):
+        for name, s in (("PHI", 0), ("PHIB", 1)):
+            j = round((self.tracks[name] - ROW0) / PITCH)
             columns = [item.x for strip, item, _ in self.columns() if strip == s]
             found = set()
             for i in range(g.columns):
@@ -495,7 +505,7 @@ class Cell:
         self.drawing.box("Via1", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
 
     def _links(self):
-        """Metal1 from routed contact columns to the channel, and to the via sites that a clock route uses."""
+        """Metal1 from routed contact columns to the channel, and the vias and pads at the sites that a clock route uses."""
         g = self.grid
         links = []
         used = {name: route["nodes"] for name, route in self.router.routes.items()}
@@ -503,9 +513,9 @@ class Cell:
             if item.net in ("VLH", "VLL"):
                 continue
             if s == 0:
-                links.append((item.net, item.x - WIRE, g.y(METAL_ROWS[1]), item.x + WIRE, low + END))
+                links.append((item.net, item.x - WIRE, g.y(CHANNEL[1]), item.x + WIRE, low + END))
             else:
-                links.append((item.net, item.x - WIRE, high - END, item.x + WIRE, g.y(METAL_ROWS[0])))
+                links.append((item.net, item.x - WIRE, high - END, item.x + WIRE, g.y(CHANNEL[0])))
         # Sites that one net uses within a via's reach of each other share one via and one pad across them.
         spread = (2 * VIA_HALF + RULES["V1_b"]) // PITCH + 1
         for name, nodes in self.sites.items():
@@ -521,7 +531,4 @@ class Cell:
                 self._via(first, y)
                 x0, y0, _, y1 = via_pad(name, first, y)
                 links.append((name, x0, y0, via_pad(name, last, y)[2], y1))
-                for node in cluster:
-                    x, channel = g.x(node[1]), g.y(node[2])
-                    links.append((name, x - WIRE, min(y, channel), x + WIRE, max(y, channel)))
         return links

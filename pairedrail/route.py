@@ -15,7 +15,12 @@ PAD = {POLY: POLY_PAD // 2, METAL: CONTACT // 2 + RULES["M1_c1"]}  # half sizes 
 # Metal1 runs along the row and poly across it, so that each crosses the other's runs
 COST = {(POLY, "h"): 6, (POLY, "v"): 2, (METAL, "h"): 1, (METAL, "v"): 6}
 CONTACT_COST = 8
-ROW_COST = 3  # Metal1 under a clock track couples to it
+ROW_COST = 3  # Metal1 under a clock track, or over a strip, couples to it
+# A step beside the route of a net's complement rail costs more, because the coupling between the two rails
+# of a pair counts twice against the difference that the Logic stage builds.
+PAIR_COST = 4
+PAIR_REACH = 9  # grid steps, just over two Metal1 tracks
+SETTLE = 3  # rounds at least, so that each rail of a pair is routed again beside the other's route
 
 
 @dataclass
@@ -24,12 +29,13 @@ class Net:
     terminals: list  # each a list of (layer, i, j) nodes, any of which joins it
     anchors: list = field(default_factory=list)  # nodes already on a track; a clock net joins each terminal to one
     pins: list = field(default_factory=list)  # places for the net's pin, each (rectangle, its nodes); one is taken
+    pads: dict = field(default_factory=dict)  # anchor: the Metal1 pad that the anchor draws once a route ends there
 
 
 @dataclass
 class Grid:
     """Routing nodes at x0 + i*pitch, y0 + j*pitch; contact_rows are the j where a contact may sit, and
-    costly_rows the Metal1 rows that each step on costs more (those under a clock track)."""
+    costly_rows the Metal1 rows that each step on costs more (those under a clock track or over a strip)."""
 
     x0: int
     y0: int
@@ -80,6 +86,7 @@ class Router:
     def route_shapes(self, name, route):
         g = self.grid
         result = [(name, METAL, *route["pin"])] if route.get("pin") else []
+        result += [(name, METAL, *pad) for pad in route.get("pads", [])]
         for layer, i, j in route["nodes"]:
             half = WIRE[layer]
             result.append((name, layer, g.x(i) - half, g.y(j) - half, g.x(i) + half, g.y(j) + half))
@@ -121,10 +128,11 @@ class Router:
             w, p, s = WIRE[layer], PAD[layer], SPACE[layer]
             wire[layer] = _dilate(nodes[layer], g.reach(s + 2 * w)) | _dilate(contacts, g.reach(s + w + p))
             contact |= _dilate(nodes[layer], g.reach(s + w + p)) | _dilate(contacts, g.reach(s + 2 * p))
-        if route.get("pin"):
-            pin_wire, pin_contact = self._rect_maps([(None, METAL, *route["pin"])])
-            wire[METAL] |= pin_wire[METAL]
-            contact |= pin_contact
+        rects = [(None, METAL, *rect) for rect in ([route["pin"]] if route.get("pin") else []) + route.get("pads", [])]
+        if rects:
+            rect_wire, rect_contact = self._rect_maps(rects)
+            wire[METAL] |= rect_wire[METAL]
+            contact |= rect_contact
         return wire, contact
 
     def hard(self, net):
@@ -154,6 +162,23 @@ class Router:
 
     # NEGOTIATION
 
+    def beside(self, name):
+        """The extra cost of each node near the route of name's complement rail (name_N, or name less _N), per
+        layer: PAIR_COST right beside it, falling to PAIR_COST / PAIR_REACH at PAIR_REACH steps."""
+        g = self.grid
+        other = name[:-2] if name.endswith("_N") else name + "_N"
+        near = {layer: np.zeros((g.columns, g.rows)) for layer in LAYERS}
+        route = self.routes.get(other)
+        if route is None:
+            return near
+        for layer in LAYERS:
+            mask = np.zeros((g.columns, g.rows), bool)
+            for l, i, j in route["nodes"]:
+                if l == layer:
+                    mask[i, j] = True
+            near[layer] = PAIR_COST * sum(_dilate(mask, reach) for reach in range(1, PAIR_REACH + 1)) / PAIR_REACH
+        return near
+
     def route_all(self, nets, rounds=500):
         """Every net is routed again each round, paying more for crowded nodes, until none crowds another."""
         g = self.grid
@@ -167,7 +192,8 @@ class Router:
                 self.footprints.pop(net.name, None)
                 crowd_wire, crowd_contact = self.crowding(net.name)
                 # the classic negotiated cost: (base + history) times (1 + penalty * present crowding)
-                cost = {layer: (history[layer], 1 + penalty * crowd_wire[layer]) for layer in LAYERS}
+                near = self.beside(net.name)
+                cost = {layer: (history[layer] + near[layer], 1 + penalty * crowd_wire[layer]) for layer in LAYERS}
                 contact_cost = (history_contact, 1 + penalty * crowd_contact)
                 route = self._route(net, hard[net.name], cost, contact_cost)
                 self.footprints[net.name] = self._footprint(route)
@@ -183,7 +209,7 @@ class Router:
                     if crowd_contact[i, j]:
                         history_contact[i, j] += crowd_contact[i, j]
                         crowded_nets.add(net.name)
-            if not crowded_nets:
+            if not crowded_nets and self.rounds >= SETTLE:
                 return
             penalty *= 1.3
         names = []
@@ -208,7 +234,7 @@ class Router:
             for layer, i, j in terminal:
                 wire[layer][i, j] = False
         if net.anchors:
-            tree = set(net.anchors)
+            tree = set(self._free_anchors(net, cost))
             pending = terminals
         else:
             tree = set(terminals[0]) if terminals else set()
@@ -233,8 +259,24 @@ class Router:
                     tree.add(step)
             tree |= set(reached)
             route["nodes"] |= set(reached)
+        route["pads"] = [net.pads[node] for node in sorted(route["nodes"] & net.pads.keys())]
         self.routes[net.name] = route
         return route
+
+    def _free_anchors(self, net, cost):
+        """Anchors whose pads crowd no other net's route now; all of them if every pad does."""
+        g = self.grid
+        factor = cost[METAL][1]
+        free = []
+        for node in net.anchors:
+            pad = net.pads.get(node)
+            if pad is not None:
+                i0, i1 = max(0, -(-(pad[0] - g.x0) // g.pitch)), min(g.columns - 1, (pad[2] - g.x0) // g.pitch)
+                j0, j1 = max(0, -(-(pad[1] - g.y0) // g.pitch)), min(g.rows - 1, (pad[3] - g.y0) // g.pitch)
+                if (factor[i0:i1 + 1, j0:j1 + 1] > 1).any():
+                    continue
+            free.append(node)
+        return free or list(net.anchors)
 
     def _pick(self, net, terminals, cost):
         """The cheapest place for net's pin: least crowding, then nearest its terminals."""

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import numpy as np
 import pytest
 
-from pairedrail import boost, cells, cli, devices, kit, layers, layout, lef, schematic
+from pairedrail import boost, cells, cli, devices, kit, layers, layout, lef, route, schematic
 from pairedrail.errors import PairedrailError
 from pairedrail.route import METAL, POLY, Grid, Net, Router
 
@@ -199,6 +199,54 @@ def test_nets_that_must_share_one_node_still_crowd_after_negotiation():
     second = Net("second", [[(METAL, 5, 5)], [(METAL, 6, 5)]])
     with pytest.raises(PairedrailError, match="still crowd each other"):
         router.route_all([first, second], rounds=5)
+
+
+
+def rows_apart(names):
+    """Rows between two nets in the middle of a long channel, from terminals five rows apart at both ends."""
+    router = Router(Grid(0, 0, 85, 40, 12, {POLY: (1, 10), METAL: (0, 11)}, tuple(range(3, 9))), [])
+    nets = [Net(name, [[(METAL, 0, j)], [(METAL, 39, j)]]) for name, j in zip(names, (3, 8))]
+    router.route_all(nets)
+    rows = [{j for layer, i, j in router.routes[name]["nodes"] if layer == METAL and i == 20} for name in names]
+    return min(abs(a - b) for a in rows[0] for b in rows[1])
+
+
+def test_the_two_rails_of_a_pair_keep_apart_and_other_nets_do_not(monkeypatch):
+    assert rows_apart(["X", "Y"]) == 5
+    assert rows_apart(["X", "X_N"]) > 5
+    monkeypatch.setattr(route, "PAIR_COST", 0)
+    assert rows_apart(["X", "X_N"]) == 5
+
+
+def test_the_cost_beside_a_rail_follows_its_complement_only():
+    router = small_router()
+    router.route_all([Net("A_N", [[(METAL, 0, 11)], [(METAL, 19, 11)]])])
+    near = router.beside("A")[METAL]
+    top = 11 - route.PAIR_REACH
+    assert near[10, 10] == route.PAIR_COST and near[10, top] == pytest.approx(route.PAIR_COST / route.PAIR_REACH)
+    assert near[10, 10] > near[10, 9] > near[10, top] > 0
+    assert not near[:, :top].any()
+    assert not router.beside("A_N")[METAL].any() and not router.beside("B")[METAL].any()
+
+
+
+def crossing_a_via_pad(pads):
+    """Metal1 nodes of net A that come within the kit's spacing of the pad of the clock's via."""
+    router = small_router()
+    pad = (11 * 85 - 145, 500, 11 * 85 + 145, 1000)
+    clock = Net("PHI", [[(METAL, 9, 11)]], anchors=[(METAL, 11, 11)], pads={(METAL, 11, 11): pad} if pads else {})
+    router.route_all([clock, Net("A", [[(METAL, 0, 8)], [(METAL, 19, 8)]])])
+    margin = route.SPACE[METAL] + route.WIRE[METAL]
+    close = [(i, j) for layer, i, j in router.routes["A"]["nodes"] if layer == METAL
+             and pad[0] - margin < 85 * i < pad[2] + margin and pad[1] - margin < 85 * j < pad[3] + margin]
+    return router.routes["PHI"].get("pads"), close
+
+
+def test_a_clock_route_keeps_other_nets_off_the_pad_of_its_via():
+    pads, close = crossing_a_via_pad(True)
+    assert pads == [(11 * 85 - 145, 500, 11 * 85 + 145, 1000)] and close == []
+    pads, close = crossing_a_via_pad(False)
+    assert pads == [] and close
 
 
 # TEMPLATE
