@@ -106,32 +106,41 @@ After extraction
 ----------------
 
 The generator draws bl_buf and bl_nand2 and does not fit bl_mux2 yet. On the netlists that ``signoff
-extract`` writes, ``signoff run signoff/pairedrail.toml`` (with cells/bl_buf holding b2_buf_p3) gave these
-figures. Extraction costs more than the 50 MHz step that the first bl_buf lost, because the generator's
-cells are long (19.68 um for bl_buf, 24.96 um for bl_nand2) and carry 26.5 to 37.9 fF of wiring per master,
-against 11.4 fF for the first bl_buf.
+extract`` writes, ``signoff run signoff/pairedrail.toml --only drc,lvs,abutment,lef,pex,original,spec``
+gave the figures of the first two columns, and ``.venv/bin/python benches/sizing/variants.py final --bench
+BENCH --corner ss --start 150 --step 25 --extracted`` the largest correct frequency at ss. Extraction costs
+more than the 50 MHz step that the first bl_buf lost. The generator's cells are long (19.68 um for bl_buf,
+24.96 um for bl_nand2), each output carries about 5.5 fF of its own wiring (doc/design.rst, Layout
+variants), and a master carries 26.6 to 39.1 fF of wiring in all, tracks included, against 11.4 fF for the
+first bl_buf.
 
 .. list-table:: Extracted cells
    :header-rows: 1
 
    * - Row
      - tt
-     - ss
+     - ss, 250 MHz
+     - ss, largest correct (MHz)
    * - fmax_bl_buf, 2 fF (MHz)
      - 350
-     - wrong at 250
+     - wrong (86 wrong bits)
+     - 225
    * - fmax_bl_nand2, 2 fF (MHz)
-     - 250
-     - wrong at 250
+     - 300
+     - wrong (69 wrong bits)
+     - 175
    * - load_bl_buf, largest wiring at 250 MHz (fF)
      - 11
      - wrong at 2
+     -
    * - load_bl_nand2, largest wiring at 250 MHz (fF)
-     - 5
+     - 6
      - wrong at 2
+     -
    * - boost_static_current (nA)
      - 91.9
      - 79.9
+     -
 
 Points the study built on
 -------------------------

@@ -332,6 +332,20 @@ def test_variant_runner_rejects_an_unknown_variant():
     assert len(lines) == 1 and "no variant 'nosuch'" in lines[0]
 
 
+def test_variant_runner_runs_extracted_cells_only_as_drawn():
+    result = run_variants("b2", "--bench", "chain_buf", "--extracted")
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "NAME must be final" in lines[0]
+
+
+def test_route_script_rejects_a_setting_it_cannot_make():
+    for setting in ("nokit.X=1", "boost.NOSUCH=1", "boost.GATE_PITCH"):
+        result = subprocess.run([sys.executable, str(BENCHES / "layout" / "route_master.py"), "bl_buf_a", "--set", setting],
+                                capture_output=True, text=True)
+        assert result.returncode == 2 and "give MODULE.NAME=VALUE" in result.stderr
+
+
 def test_variant_configuration_points_at_the_variant():
     variants = load_variants()
     tag, text = variants.configuration("b2", "chain_buf", "ss")

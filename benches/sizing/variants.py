@@ -238,6 +238,8 @@ def main():
     parser.add_argument("--wire", type=float, metavar="FF", help="wiring per rail and stage in fF (decks with .param wire)")
     parser.add_argument("--start", type=float, metavar="MHZ", help="first frequency of a chain deck's sweep")
     parser.add_argument("--step", type=float, metavar="MHZ", help="step of a chain deck's sweep")
+    parser.add_argument("--extracted", action="store_true",
+                        help="run on the netlists that signoff extracts from build/gds (NAME final only)")
     parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
                         help="passed to signoff sim, e.g. vlh=0.80 for an operating point away from the corner's")
     args = parser.parse_args()
@@ -246,17 +248,21 @@ def main():
         if value is not None and not value > 0:
             fail(f"--{option} must be positive, not {value:g}")
 
+    if args.extracted and args.name != "final":
+        fail("--extracted runs the cells that build/gds holds, which are drawn from cells/, so NAME must be final")
     for setting in args.at:
         if not AT.match(setting):
             fail(f"--at {setting} is not NAME=VALUE with one number")
     tag, text = configuration(args.name, args.bench, args.corner, args.wire, args.start, args.step)
-    tag += "".join(f".{setting.replace('=', '')}" for setting in args.at)
+    tag += "".join(f".{setting.replace('=', '')}" for setting in args.at) + (".extracted" if args.extracted else "")
     text = re.sub(r'^name = "[^"]*"', f'name = "sizing-{tag}"', text, count=1)
     path = SCRATCH / f"{tag}.toml"
     files.replace(path, text)
     log = ROOT / "build" / "signoff" / f"sizing-{tag}.sim.{args.bench}" / "spec" / args.bench / args.corner / "run.log"
     log.unlink(missing_ok=True)
-    command = ["signoff", "sim", str(path.relative_to(ROOT)), args.bench, "--schematic", "--corner", args.corner]
+    command = ["signoff", "sim", str(path.relative_to(ROOT)), args.bench, "--corner", args.corner]
+    if not args.extracted:
+        command.insert(4, "--schematic")
     for setting in args.at:
         command += ["--at", setting]
     try:
