@@ -39,10 +39,14 @@ Files, in order
    - each output rail's pull-up is one or more PMOS chains from VLH through the data devices to a header on
      the master's clock, which sits next to the rail, and its pull-down one or more NMOS chains from the rail
      through a footer on the other clock and the data devices to VLL;
+   - instead, a rail's Logic chains may hang from banks, a node shared by parallel headers from VLH on the
+     master's clock and another shared by parallel footers from VLL on the other clock, with only data
+     devices between each bank and the rail; a bank feeds one rail (the reader takes this stage of
+     doc/sizing.rst, Stages outside the class, but the router does not yet fit its cells reliably);
    - the Boost stage is, for each rail, a PMOS gated by the other rail to the master's clock (directly or
      through a series PMOS on the other clock) and an NMOS gated by the other rail that reaches the other
      clock through a series NMOS on the master's clock;
-   - chains meet only at their ends, every device has one finger, PMOS are 0.15 to 0.60 um wide and NMOS
+   - chains meet only at their ends and banks, every device has one finger, PMOS are 0.15 to 0.60 um wide and NMOS
      0.15 to 0.50 um, and a wider device is drawn as equal chains in parallel;
    - PMOS bulks are on VDD and NMOS bulks on VSS.
 

@@ -171,6 +171,16 @@ variant routed within 400 rounds:
      - 25.92
      - ``--rounds 400`` on the patched copy
 
+The generator also reads the shared-bank stage of doc/sizing.rst (Stages outside the class), in which
+each rail's Logic chains hang from a bank of parallel headers and a bank of parallel footers, and places
+each bank with its rail's Logic stacks. Its cells are long, because every header and footer is a device of
+its own with its own contacts, and the bank nodes are two more routed nets per rail. With the schematics of
+variant o_fam12 (``--schematic benches/sizing/variants/o_fam12/MASTER.spice --rounds 400``) bl_buf_b
+(30.72 um) routed in 85 rounds with 27.1 um of Metal1 on X, and bl_nand2_b (36.48 um) in 125 rounds, while
+bl_buf_a and bl_nand2_a (30.72 and 36.48 um) did not route, so cells/ keeps the stage of the class. A cell
+with banks of two (tests/cases/layout/chain/bl_buf_bank_a.spice) does not route in 500 rounds either, and
+its test is a listed miss.
+
 A scratch copy of the router that let the crowding penalty grow by 1.05 to 1.2 per round (against 1.3),
 capped it at 10 to 50 and weighted the history by 1 to 4 did not route the generator's bl_mux2_a in 400
 rounds either. Those settings were not kept. The next step for bl_mux2 is therefore a floorplan with more

@@ -212,9 +212,11 @@ def place(stage, row):
     """
     rails = stage.rails
     regions = [
-        (islands(stage.of("up", rails[0])), islands(stage.of("down", rails[0]))),
+        (islands(stage.of("up", rails[0]) + stage.of("bank_up", rails[0])),
+         islands(stage.of("down", rails[0]) + stage.of("bank_down", rails[0]))),
         (_pairs(stage, "boost_up"), _pairs(stage, "boost_down")),
-        (islands(stage.of("up", rails[1])), islands(stage.of("down", rails[1]))),
+        (islands(stage.of("up", rails[1]) + stage.of("bank_up", rails[1])),
+         islands(stage.of("down", rails[1]) + stage.of("bank_down", rails[1]))),
     ]
     for region in regions:
         for s, strip in enumerate(region):
@@ -390,7 +392,9 @@ class Cell:
         signals = list(self.function.inputs) + list(self.function.outputs)
         places = {name: self._pin_places(fixed, name) for name in signals}
         clocks = [name for name in ("PHI", "PHIB") if name in terminals]
-        order = clocks + list(self.function.outputs) + sorted(self.function.inputs, key=lambda n: -len(terminals[n]))
+        named = set(clocks) | set(self.function.outputs) | set(self.function.inputs)
+        banks = sorted(name for name in terminals if name not in named)  # the shared nodes of header and footer banks
+        order = clocks + list(self.function.outputs) + banks + sorted(self.function.inputs, key=lambda n: -len(terminals[n]))
         nets = [Net(name, terminals[name], anchors.get(name, []) if name in clocks else [], places.get(name, []),
                     pads.get(name, {}))
                 for name in order]

@@ -176,9 +176,10 @@ def _size(device, key, text, where):
 def series_chains(parts, ports, where):
     """Chains of transistors in series through nets that are no port.
 
-    Each chain is (first end, transistors from that end, last end), the ends being ports, in the order
-    in which parts reach them. A net that is no port must join exactly two transistors of one model by
-    their drains or sources.
+    Each chain is (first end, transistors from that end, last end), the ends being ports or banks, in the
+    order in which parts reach them. A bank is a net that is no port and joins more than two transistors
+    of one model by their drains or sources, such as the shared node of a bank of parallel headers. Any
+    other net that is no port must join exactly two transistors of one model.
     """
     ports = set(ports)
     joined = {}
@@ -191,20 +192,24 @@ def series_chains(parts, ports, where):
         for net in (part.d, part.s):
             if net not in ports:
                 joined.setdefault(net, []).append(part)
+    banks = set()
     for net, found in joined.items():
-        if len(found) != 2:
-            names = " ".join(part.name for part in found)
+        names = " ".join(part.name for part in found)
+        if len(found) < 2:
             raise PairedrailError(
-                f"{where}: net {net} joins {names}; a net inside a stack joins exactly two transistors"
+                f"{where}: net {net} joins {names} only; a net inside a stack joins two transistors, a bank more"
             )
-        if found[0].model != found[1].model:
-            raise PairedrailError(f"{where}: net {net} joins {found[0].name} and {found[1].name} of two models")
+        if len({part.model for part in found}) > 1:
+            raise PairedrailError(f"{where}: net {net} joins {names} of two models")
+        if len(found) > 2:
+            banks.add(net)
+    ends = ports | banks
 
     chains, seen = [], set()
     for part in parts:
         if part.name in seen:
             continue
-        start = part.d if part.d in ports else part.s if part.s in ports else None
+        start = part.d if part.d in ends else part.s if part.s in ends else None
         if start is None:
             continue
         chain, net, current = [], start, part
@@ -212,7 +217,7 @@ def series_chains(parts, ports, where):
             chain.append(current)
             seen.add(current.name)
             net = current.s if current.d == net else current.d
-            if net in ports:
+            if net in ends:
                 break
             current = next(other for other in joined[net] if other is not current)
         chains.append((start, chain, net))

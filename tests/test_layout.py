@@ -116,6 +116,44 @@ def test_a_garbled_schematic_fails_and_writes_nothing(row, tmp_path, change, mes
     assert not (tmp_path / "gds").exists() and not (tmp_path / "lef").exists()
 
 
+def test_the_reader_finds_banks_and_the_rail_each_feeds():
+    stage = schematic.read(BL_BUF, "bl_buf_a", CHAIN / "bl_buf_bank_a.spice")
+    kinds = sorted((chain.kind, chain.rail, chain.far, chain.output, len(chain.devices)) for chain in stage.chains)
+    assert kinds == [
+        ("bank_down", "XF", "VLL", "X", 1), ("bank_down", "XF", "VLL", "X", 1),
+        ("bank_down", "X_NF", "VLL", "X_N", 1), ("bank_down", "X_NF", "VLL", "X_N", 1),
+        ("bank_up", "XH", "VLH", "X", 1), ("bank_up", "XH", "VLH", "X", 1),
+        ("bank_up", "X_NH", "VLH", "X_N", 1), ("bank_up", "X_NH", "VLH", "X_N", 1),
+        ("boost_down", "X", "PHIB", "X", 2), ("boost_down", "X_N", "PHIB", "X_N", 2),
+        ("boost_up", "X", "PHI", "X", 1), ("boost_up", "X_N", "PHI", "X_N", 1),
+        ("down", "X", "XF", "X", 1), ("down", "X_N", "X_NF", "X_N", 1),
+        ("up", "X", "XH", "X", 1), ("up", "X_N", "X_NH", "X_N", 1),
+    ]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.replace("XP2 XH PHI VLH", "XP2 XH PHIB VLH"), "every gate on PHI"),
+    (lambda t: t.replace("XN2 XF PHIB VLL", "XN2 XF PHIB VLH"), "joins .* of two models|runs to VLL"),
+    (lambda t: t.replace("X_NH", "XH"), "feeds X and X_N"),
+    (lambda t: t.replace("XP3 X A_N XH", "XP3 X PHI XH"), "data devices only"),
+    (lambda t: t.replace("XP1 XH PHI VLH", "XP1 XH2 PHI VLH"), "joins XP1 only"),
+    (lambda t: t.replace("XN4 X_NF PHIB VLL", "XN4 X_NF A X_N").replace("XN5 X_NF PHIB VLL", "XN5 X_NF A X_N"),
+     "has no header or footer"),
+])
+def test_a_garbled_bank_fails(tmp_path, change, message):
+    path = tmp_path / "bl_buf_a.spice"
+    path.write_text(change((CHAIN / "bl_buf_bank_a.spice").read_text()))
+    with pytest.raises(PairedrailError, match=message):
+        schematic.read(BL_BUF, "bl_buf_a", path)
+
+
+@pytest.mark.xfail(reason="listed miss: the router leaves the bank nodes crowding after 500 rounds in this short "
+                          "cell (doc/design.rst, Layout variants)", run=False)
+def test_a_cell_with_banks_draws(row, tmp_path):
+    path = case(tmp_path, lambda text: (CHAIN / "bl_buf_bank_a.spice").read_text())
+    assert BL_BUF.draw("bl_buf_a", row, path) is not None
+
+
 def test_a_missing_schematic_fails(row, tmp_path):
     with pytest.raises(PairedrailError, match="cannot read schematic"):
         BL_BUF.draw("bl_buf_a", row, tmp_path / "absent.spice")
