@@ -50,7 +50,7 @@ The Boost stage is a plain PMOS pair at L = 0.14 um with its sources on B, and a
 
 The _a master has B = PHI and C = PHIB, and the _b master is the same with the two clocks exchanged. bl_mux2 has 62 devices of 31.8 um total width, bl_nand2 42 devices of 20.3 um and bl_buf 30 devices of 13.4 um (per master, counted from the schematics).
 
-The stage meets the static current limit and the energy row, and it misses the frequency target by a wide margin. The eight-stage bl_mux2 chain is correct to 200 MHz at ss with 4 fF of wiring per rail and stage, and to 225 MHz with 2 fF, so it fails the binding row fmax_bl_mux2 (250 MHz at ss with 2 fF) on the schematic already. No variant of the class that we tried does better than about 25 MHz above it on the stress deck below, and none reaches 250 MHz at ss with 4 fF.
+The stage meets the static current limit and the energy row, and it misses the frequency target by a wide margin. The eight-stage bl_mux2 chain is correct to 200 MHz at ss with 4 fF of wiring per rail and stage, and to 225 MHz with 2 fF, so it fails the binding row fmax_bl_mux2 (250 MHz at ss with 2 fF) on the schematic already. No variant of the class that we tried does better than about 25 MHz above it on the stress deck below, and none reaches 250 MHz at ss with 4 fF. A stage outside the class, with a bank of headers and a bank of footers shared by each rail's Logic chains, meets all three targets on the schematic (Stages outside the class), but the generator does not yet draw it well, so cells/ holds this stage.
 
 Figures of the chosen stage
 ---------------------------
@@ -612,10 +612,350 @@ The current comes from `.venv/bin/python benches/sizing/variants.py NAME --bench
 
 The kit's lv NMOS has a strong reverse short-channel effect, so its threshold falls as the channel grows. benches/sizing/boost_leak.sp gives the current of single devices 0.15 um wide at the held Logic phase bias at tt (`ngspice -b benches/sizing/boost_leak.sp` from the repository's root). A plain NMOS of 0.15 / 0.13 um alone passes 185 nA, and longer channels pass more (704 nA at 0.20 um, 1117 nA at 0.30 um), while a plain PMOS passes 106 nA at 0.13 um and 67 nA at 0.20 um. The chosen stage therefore keeps the series device on the NMOS side only, and the plain PMOS pair at L = 0.14 um sets the static current.
 
+Stages outside the class
+------------------------
+
+The shared header and footer stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fastest Logic stage that we found keeps every fixed point of the plan and leaves the generator's class in one respect. Each output rail has one bank of parallel headers between VLH and a node H of its own, and one bank of parallel footers between VLL and a node F of its own. The data chains hang from H and F, so every chain of the rail shares every header and every footer.
+
+- The header bank is twelve PMOS of 0.60 / 0.13 um with the gate on the boost clock B, sources on VLH and drains on H.
+- The pull-up of each term is two equal chains from H to the rail, the select device next to H and the data device next to the rail.
+- The footer bank is six NMOS of 0.50 / 0.30 um with the gate on the complement clock C, sources on VLL and drains on F.
+- The pull-down of each term is one chain from F to the rail, the select device next to F and the data device next to the rail.
+- The Boost stage is that of b2, unchanged.
+
+Every PMOS bulk is on VDD and every NMOS bulk on VSS, every device is sg13_lv with one finger, and no device is wider than its strip. Between a stage's Logic devices and its output there is now no clocked device. The Logic stage is still cut off from the supplies while the Boost stage drives the rails, because the headers and footers are off, but the chains that conduct are joined to the rail during the Boost phase. The paper's clocked devices decouple the Logic stage from the output nodes while Boost drives them (Energy-efficient GHz-class charge-recovery logic, Section II-A), so this stage departs from the paper's structure, though not from the plan's clocked cut-off from vlh and vll. cells/ keeps b2 until the generator draws the new stage well (doc/design.rst, Layout variants) and the stage review of doc/design_review.rst is answered.
+
+.. list-table:: Devices of variant o_shh12p2sf6 (bl_mux2), per rail
+   :header-rows: 1
+
+   * - Device
+     - Between
+     - Gate
+     - W / L (um)
+     - Count
+   * - header
+     - VLH and H
+     - B
+     - 0.60 / 0.13
+     - 12
+   * - Logic PMOS select
+     - H and the chain's node
+     - S or S_N
+     - 0.60 / 0.13
+     - 4 (two chains per term)
+   * - Logic PMOS data
+     - the chain's node and the rail
+     - the data input
+     - 0.60 / 0.13
+     - 4
+   * - footer
+     - VLL and F
+     - C
+     - 0.50 / 0.30
+     - 6
+   * - Logic NMOS select
+     - F and the chain's node
+     - S or S_N
+     - 0.50 / 0.25
+     - 2 (one chain per term)
+   * - Logic NMOS data
+     - the chain's node and the rail
+     - the data input
+     - 0.50 / 0.25
+     - 2
+   * - Boost stage
+     - as in b2
+     - 
+     - 
+     - 7
+
+bl_mux2 has 74 devices of 38.2 um total width per master, against 62 devices and 31.8 um for b2. The clock loads grow with the banks. Per master B drives 24 header gates of 0.60 um (b2 had 12) and C drives 12 footer gates of 0.50 um (b2 had 4). Variant o_fam12 holds all six masters built the same way: bl_mux2 as o_shh12p2sf6, bl_nand2 with twelve headers, six footers and two PMOS chains per term (62 devices, 31.4 um), and bl_buf with eight headers, four footers and three PMOS chains (46 devices, 22.4 um).
+
+Figures
+~~~~~~~
+
+Every figure comes from `.venv/bin/python benches/sizing/variants.py NAME --bench BENCH --corner CORNER [--wire FF] [--start MHZ --step MHZ]` on the schematics, with the decks as they stood on this day. chain_mux2 gives errors and min_swing_frac at the first frequency of its sweep and fmax_mhz as the last correct one.
+
+.. list-table:: o_shh12p2sf6 against b2 on the schematic
+   :header-rows: 1
+
+   * - Bench and figure
+     - o_shh12p2sf6
+     - b2
+     - Command (NAME o_shh12p2sf6)
+   * - chain_mux2, ss, 4 fF: errors and min_swing_frac at 150 MHz, fmax_mhz
+     - 0, 0.902, 300
+     - 200 (from 100 MHz)
+     - --bench chain_mux2 --corner ss --wire 4 --start 150 --step 25
+   * - chain_mux2, ss, 2 fF: errors and min_swing_frac at 150 MHz, fmax_mhz
+     - 0, 0.905, 375
+     - 225
+     - --bench chain_mux2 --corner ss --wire 2 --start 150 --step 25
+   * - chain_mux2, ss, 6 fF: errors and min_swing_frac at 200 MHz, fmax_mhz
+     - 0, 0.865, 275
+     - not run
+     - --bench chain_mux2 --corner ss --wire 6 --start 200 --step 25
+   * - chain_mux2, tt, 2 fF: errors and min_swing_frac at 250 MHz, fmax_mhz
+     - 0, 0.911, 650
+     - 0, 0.974, 400
+     - --bench chain_mux2 --corner tt
+   * - chain_mux2, tt, 4 fF: errors and min_swing_frac at 250 MHz, fmax_mhz
+     - 0, 0.904, 500
+     - 350
+     - --bench chain_mux2 --corner tt --wire 4
+   * - flip_mux2, ss, 4 fF: flip_fmax_mhz
+     - 325
+     - 225
+     - --bench flip_mux2 --corner ss
+   * - bias, tt: boost_na, worst of the six masters (nA)
+     - 91.9
+     - 91.9
+     - --bench bias --corner tt
+   * - energy_mux2, tt, 250 MHz, 2 fF: energy_fj, energy_no_credit_fj, vll_sink_ua
+     - 6.12 fJ, 7.33 fJ, 0.81 uA
+     - 4.24 fJ, 5.57 fJ, 0.89 uA
+     - --bench energy_mux2 --corner tt
+
+The b2 column repeats the figures of the study of the class. The stage meets all three targets on the schematic. The chain is correct to 300 MHz at ss with 4 fF per rail, the margin that was asked for, to 375 MHz with 2 fF and to 275 MHz with 6 fF. The Boost stage current is that of b2, because the Boost stage is unchanged and the banks add no path to a clock in a held Logic phase. The energy is 1.9 fJ above that of b2 (1.8 fJ without credit) and below the kit chain on both figures. The kit chain's deck (benches/sizing/kit_mux2_energy.sp, run with `ngspice -b` in a scratch folder) gives 9.54 fJ per stage and cycle on the same stimulus as the bl_mux2 chain, select and data toggling, which is the comparison that the energy row makes. The 5.96 fJ of the second design review held the select and A1 (6.06 fJ on our deck), so it is not the figure to meet.
+
+.. list-table:: The other variants with runner figures
+   :header-rows: 1
+
+   * - Variant
+     - chain_mux2, ss, 4 fF (errors, min_swing_frac at 150 MHz, fmax_mhz)
+     - energy_mux2, tt (energy_fj, energy_no_credit_fj, vll_sink_ua)
+     - bias, tt, boost_na (nA)
+   * - o_shh12p2sf4 (four footers)
+     - 0, 0.904, 300
+     - 5.91 fJ, 6.97 fJ, 0.71 uA
+     - 91.9
+   * - o_shh16p2sf8 (sixteen headers, eight footers)
+     - 0, 0.901, 325
+     - 6.71 fJ, 8.08 fJ, 0.91 uA
+     - 91.9
+   * - o_fam12 (all six masters in the new stage)
+     - the same bl_mux2 files as o_shh12p2sf6, not run again
+     - the same bl_mux2 files as o_shh12p2sf6, not run again
+     - 92.0 (bl_nand2)
+
+The commands are those of the first table with the variant's name. o_shh12p2sf4 is also correct to 375 MHz at ss with 2 fF (0 errors and min_swing_frac 0.863 at 250 MHz, from `--bench chain_mux2 --corner ss --wire 2 --start 250 --step 25`). It is as fast as o_shh12p2sf6 at both loads on the chain, with four fewer devices and 0.2 fJ less energy, so it is the leaner choice. Its tt chain was not run. For o_fam12 the bl_nand2 and bl_buf chains gave these figures.
+
+.. list-table:: o_fam12, bl_nand2 and bl_buf chains at ss with 4 fF
+   :header-rows: 1
+
+   * - Bench
+     - errors and min_swing_frac at 150 MHz, fmax_mhz
+     - Command
+   * - chain_nand2
+     - 0, 0.936, 400
+     - .venv/bin/python benches/sizing/variants.py o_fam12 --bench chain_nand2 --corner ss --wire 4 --start 150 --step 25
+   * - chain_buf
+     - 0, 0.948, 525
+     - .venv/bin/python benches/sizing/variants.py o_fam12 --bench chain_buf --corner ss --wire 4 --start 150 --step 25
+
+bl_nand2 of o_fam12 is correct to 400 MHz and bl_buf to 525 MHz at ss with 4 fF, against 225 MHz for b2's bl_nand2 and 300 MHz for the three-chain bl_buf in cells/ (doc/sizing.rst). Both have more speed than they need, so their banks can shrink, which we have not tried.
+
+Why the shared banks are faster
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In b2 each chain has its own header next to the rail, and only the three chains of the selected term conduct, so a flipping rail is fed through three headers whose sources sit on the chains' internal nodes, below vlh. The header's gate must fall a body-affected threshold below that lower node before it conducts. Moving the header to VLH alone does not help (o_hvlh, 226 MHz on the scratch flip search against 232 MHz for b2). Sharing it does: with six headers shared by the six chains (o_shh6) the flip search gives 259 MHz, and with twelve 295 MHz, because the headers of the idle term now feed the active one and every header's source is held at vlh.
+
+The waveforms show the change. In o_shh16p2sf8 at 300 MHz and ss, H of the rising rail stays between 0.755 V and 0.79 V (vlh is 0.764 V) while the rail rises from 0.23 V to 0.72 V in a quarter of a period, and the rails cross at about the same point of the window as in b2 at 225 MHz. The data device, which still waits for its input to be boosted near the window's centre, now sees a stiff supply instead of a header in series. Once the headers no longer limit, two PMOS chains per term are as fast as three and one chain is slower (o_shh12p2 297 MHz, o_shh12 295 MHz, o_shh12p1 265 MHz), and the footer bank adds 30 to 40 MHz (o_shh12p2sf6 334 MHz against o_shh12p2 297 MHz).
+
+The shared nodes have a cost. During the Boost phase H and F are joined to the rail through whatever chain conducts, so the Boost stage charges H up to about 1.0 V with the high rail, and the chains with it. Extra capacitance on H and F therefore slows the stage. A MOS capacitor of 0.50 x 1.00 um on H and 0.60 x 1.00 um on F (o_res12c1) took 18 MHz off the flip search, and 2.00 um long ones (o_res12c2) took 33 MHz, so the banks help by their conductance and not as a charge reservoir. The energy rises by about 1.9 fJ per stage and cycle, which we have not split between this charge and the larger clock load. The wiring of H and F after extraction is expected to cost speed in the same way as these capacitors.
+
+Ideas that did not help
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- Idea 1, complementary clocked devices. An NMOS on C beside each header (o_hn, o_hn30) makes the stage much slower (162 to 164 MHz). The NMOS joins the rail to its chain's internal node whenever C is a threshold above the rail, and these nodes are charged above vlh in the Boost phase. In a flip the old high rail therefore starts the Logic window near 0.8 V instead of following B down towards 0.6 V, the two rails meet near 0.6 V and stall, and the Boost stage starts with no difference. The pull-up's data PMOS, not the header, limited b2 in any case. A PMOS on B beside each footer (o_fp) costs 16 MHz. Whole complementary chains are slower too: an NMOS pull-up chain per term (o_nup, o_nup25, o_nup2, 180 to 205 MHz) can lift the rail only to a threshold below its gate and adds its drains to the rail and its gates to the inputs, and a PMOS pull-down chain per term (o_pdn) costs 18 MHz.
+- Idea 2, other orders of the chain. With a header of its own per chain, moving the header to VLH (o_hvlh) or the data device to VLH (o_dsel) makes the stage 6 to 8 MHz slower. With shared banks, the data device next to the rail is faster than next to the bank (o_shh6ds 248 MHz against o_shh6 259 MHz, o_shh12p2sf6ds 322 MHz against 334 MHz).
+- Sharing one header bank and one footer bank between both rails (o_sr12p2sf6, o_sr6p2sf3) works, because only one rail's chains conduct in a settled state, and it needs fewer devices. With twelve headers and six footers for both rails it gives 310 MHz, against 334 MHz for the same banks on each rail.
+- Idea 3, an equaliser. With sinusoidal clocks B + C = VDD, so two series NMOS on B and C are both on only near the clocks' crossing, and only while one rail is low. That pair (o_eqpair, 0.50 / 0.13) takes 30 MHz off the new stage. A single NMOS on C between the rails (o_eqc 0.15 / 1.00, o_eqc05 0.15 / 0.50, o_eqc20 0.15 / 2.00) is faster, 347 to 382 MHz on the new stage and 254 MHz on b2 (o_b2eqc), because it pulls both rails towards the middle from the start of the Logic window. It also conducts between the rails through the whole Logic phase. In a held Logic phase at tt the 0.15 / 1.00 device draws 5.2 uA from vlh per bl_mux2 master (against 91 nA without it), the fight of the pseudo-NMOS variant (design review, second round, R20), so we take it no further.
+- Idea 4, a series device between the Boost pair's drains and the rail. A transmission gate (NMOS 0.50 / 0.13 on B, PMOS 0.60 / 0.13 on C, o_bser) takes the flip search from 334 MHz to 226 MHz. The pair reaches the rail only once B and C are a threshold past the rail's level, so the Boost stage starts late and the next stage's input is boosted later still.
+
+Variants
+~~~~~~~~
+
+Every variant is a folder benches/sizing/variants/NAME with all six masters. Those whose name does not start with o_fam hold b2's bl_buf and bl_nand2 and a bl_mux2 of their own. The speed figure in the next table comes from a scratch search on the flip deck (build/stage/flip.py, which the repository does not keep): the deck of benches/sizing/flip_mux2.sp at ss with 4 fF, judged the same way, run at one frequency at a time and bisected between 150 and 400 MHz to about 2 MHz with `../../.venv/bin/python flip.py search NAME` in build/stage. It gives 232 MHz for b2, where the runner's 12.5 MHz sweep gives 225 MHz, and 334 MHz for o_shh12p2sf6 against the runner's 325 MHz. Unless a row says otherwise, header and footer banks have the widths and lengths of b2's headers (0.60 / 0.13 um) and footers (0.50 / 0.30 um), and the data chains those of b2.
+
+.. list-table:: Variants of bl_mux2 outside the class, flip search at ss with 4 fF
+   :header-rows: 1
+
+   * - Variant
+     - Change (base)
+     - Flip search (MHz)
+   * - b2
+     - the chosen stage of the class
+     - 232
+   * - o_hn
+     - b2: NMOS 0.50 / 0.13 on C beside each header
+     - 164
+   * - o_hn30
+     - b2: the same at L = 0.30
+     - 162
+   * - o_fp
+     - b2: PMOS 0.60 / 0.13 on B beside each footer
+     - 216
+   * - o_hnfp
+     - b2: both of the above
+     - 164
+   * - o_nup
+     - b2: one NMOS pull-up chain per term (complement gates, NMOS on C next to the rail), 0.50 / 0.13
+     - 203
+   * - o_nup25
+     - o_nup at L = 0.25
+     - 205
+   * - o_nup2
+     - o_nup with two chains per term
+     - 179
+   * - o_pdn
+     - b2: one PMOS pull-down chain per term (complement gates, PMOS on B next to the rail), 0.60 / 0.13
+     - 214
+   * - o_hvlh
+     - b2: each chain's header next to VLH
+     - 226
+   * - o_dsel
+     - b2: data device next to VLH, select in the middle
+     - 224
+   * - o_shh3
+     - b2's chains from a bank of 3 headers at VLH per rail, data next to the rail, footers as b2
+     - 226
+   * - o_shh6
+     - the same with 6 headers
+     - 259
+   * - o_shh6ds
+     - o_shh6 with the data device next to the bank
+     - 248
+   * - o_shh9
+     - 9 headers
+     - 279
+   * - o_shh12
+     - 12 headers
+     - 295
+   * - o_shh6p2
+     - 6 headers, two PMOS chains per term
+     - 263
+   * - o_shh6p4
+     - 6 headers, four PMOS chains per term
+     - 244
+   * - o_shh4p2
+     - 4 headers, two chains
+     - 246
+   * - o_shh12p1
+     - 12 headers, one chain
+     - 265
+   * - o_shh12p2
+     - 12 headers, two chains
+     - 297
+   * - o_shh16p2
+     - 16 headers, two chains
+     - 310
+   * - o_shh20p2
+     - 20 headers, two chains
+     - 318
+   * - o_shh6sf2
+     - o_shh6 with a bank of 2 footers at VLL per rail
+     - 261
+   * - o_shh6sf4
+     - o_shh6 with 4 footers
+     - 271
+   * - o_shh12sf4
+     - o_shh12 with 4 footers
+     - 310
+   * - o_shh12p2sf4
+     - 12 headers, two chains, 4 footers
+     - 326
+   * - o_shh12p2sf4l13
+     - the same with the footers at L = 0.13
+     - 316
+   * - o_shh12p2sf6
+     - 12 headers, two chains, 6 footers
+     - 334
+   * - o_shh12p2sf6ds
+     - o_shh12p2sf6 with both data devices next to their banks
+     - 322
+   * - o_shh16p2sf8
+     - 16 headers, two chains, 8 footers
+     - 361
+   * - o_shh20p2sf10
+     - 20 headers, two chains, 10 footers
+     - 377
+   * - o_shh20p2sf10l13
+     - o_shh20p2sf10 with the Logic NMOS select and data at L = 0.13
+     - 367
+   * - o_shh20p2sf10n2
+     - o_shh20p2sf10 with two NMOS chains per term
+     - 314
+   * - o_shh20p1sf10
+     - o_shh20p2sf10 with one PMOS chain per term
+     - 324
+   * - o_shh20p3sf10
+     - o_shh20p2sf10 with three PMOS chains per term
+     - 361
+   * - o_shh24p2sf12
+     - 24 headers, two chains, 12 footers
+     - 367
+   * - o_sr6p2sf3
+     - one bank of 6 headers and one of 3 footers shared by both rails, two chains
+     - 271
+   * - o_sr12p2sf6
+     - the same with 12 headers and 6 footers
+     - 310
+   * - o_res12c1
+     - o_shh12p2sf6 with NMOS 0.50 / 1.00 as a capacitor on H (gate on H) and PMOS 0.60 / 1.00 on F
+     - 316
+   * - o_res12c2
+     - the same at L = 2.00
+     - 300
+   * - o_eqpair
+     - o_shh12p2sf6 with series NMOS 0.50 / 0.13 on B and on C between X and X_N
+     - 304
+   * - o_eqc
+     - o_shh12p2sf6 with NMOS 0.15 / 1.00 on C between X and X_N (static path, reference only)
+     - 367
+   * - o_eqc05
+     - the same at L = 0.50 (reference only)
+     - 382
+   * - o_eqc20
+     - the same at L = 2.00 (reference only)
+     - 347
+   * - o_b2eqc
+     - b2 with NMOS 0.15 / 1.00 on C between X and X_N (reference only)
+     - 254
+   * - o_bser
+     - o_shh12p2sf6 with the Boost pair's drains on nodes of their own, joined to the rail by NMOS 0.50 / 0.13 on B and PMOS 0.60 / 0.13 on C
+     - 226
+   * - o_fam12
+     - o_shh12p2sf6's bl_mux2, and bl_nand2 and bl_buf in the same style
+     - the same bl_mux2 as o_shh12p2sf6
+
+The held Logic phase current of the equaliser variants comes from a scratch operating point of both bl_mux2 masters in every data state at tt (`.venv/bin/python build/stage/logic_current.py NAME`, the bias bench's instances with the current out of VLH printed): 5224 nA for o_eqc, 90.6 nA for o_shh12p2sf6 and 90.7 nA for b2, the worst state of each.
+
+What the generator would need
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The class that doc/adding_a_function.rst describes has a header and a footer on every chain, next to the rail, and chains that meet only at their ends. The new stage needs these changes.
+
+- A bank of parallel clocked devices per rail and supply, between VLH (or VLL) and a node shared by all the rail's chains. In the PMOS strip the bank is a run of alternating VLH and H contacts with the gates on B between them, so that neighbours share a contact, and likewise for the footers in the NMOS strip.
+- Chains that start at H or F instead of at a supply, with no clocked device of their own. The schematic reader must accept chains that meet at H and F, a tree rooted at the supply, instead of chains that meet only at their ends.
+- Two more routed nets per rail (H and F), each joining its bank to the first device of every chain of the rail. Their wiring adds to the capacitance that the Boost stage charges through the conducting chains, which the capacitor probes above show costs speed, so the banks should sit next to their chains.
+- More clock load: 24 header gates on B and 12 footer gates on C per bl_mux2 master instead of 12 and 4. The clock tracks must reach more gates along the row.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+- bl_nand2 and bl_buf exist in the new stage only in o_fam12, and no variant of their bank sizes was tried. The chain_nand2 and chain_buf figures at ss with 4 fF are their only figures. Their 2 fF chains, their tt chains and the load benches were not run.
+- energy_mux2 was not run on o_fam12, whose bl_mux2 files are those of o_shh12p2sf6.
+- chain_mux2 at tt and flip_mux2 through the runner were run on o_shh12p2sf6 only. o_shh16p2sf8 has only the figures of the table above.
+- The load_mux2 and shmoo benches, skew and every figure after extraction were not run on any of these variants.
+- The variants of the table other than those of the runner tables ran only on the scratch flip search.
+
 Open points
 -----------
 
-- The chosen stage misses the frequency target. Only a wider operating point (vlh - vll above the threshold) came near it in the probes, at the cost of a Boost stage current that only series devices on both sides could hold under the limit. On the schematic the bl_mux2 chain at ss is correct to 225 MHz with 2 fF and 200 MHz with 4 fF, against 300 MHz with 4 fF that was asked for margin and 250 MHz with 2 fF in the row fmax_bl_mux2. Extraction will take more. The class of schematics holds no variant that we found to be much faster, so the next step lies outside it or in the operating point, which the project must decide.
+- The chosen stage of the class misses the frequency target. On the schematic its bl_mux2 chain at ss is correct to 225 MHz with 2 fF and 200 MHz with 4 fF, against 300 MHz with 4 fF that was asked for margin and 250 MHz with 2 fF in the row fmax_bl_mux2. The shared-bank stage (Stages outside the class) meets all three targets on the schematic, and the generator does not yet draw it well, so cells/ keeps b2 for now.
 - The second design review (R19) reports a point of the same description that was correct at 250 MHz at ss with 4 fF. Drawn in this class (variant r19, single-finger devices with their own diffusion, wider devices as parallel chains) and judged on chain_mux2, it gives 58 wrong bits there and is correct to 175 MHz. The two figures come from different decks and device descriptions, and we have not reproduced the review's deck.
 - Layout can share a drain between two headers that sit side by side, which the schematic does not show. Extraction will tell whether that gain outweighs the wiring.
-- doc/design.rst still describes the series devices on both sides of the Boost stage.

@@ -1,0 +1,80 @@
+* bl_mux2_a: Boost Logic two-input multiplexer, boosts on PHI
+.subckt bl_mux2_a A0 A0_N A1 A1_N S S_N X X_N PHI PHIB VLH VLL VDD VSS
+* LOGIC STAGE, X RAIL
+XP1 XI1 S_N VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP2 XI2 A1_N XI1 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP3 X PHI XI2 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP4 XI3 S_N VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP5 XI4 A1_N XI3 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP6 X PHI XI4 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP7 XI5 S_N VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP8 XI6 A1_N XI5 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP9 X PHI XI6 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP10 XI7 S VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP11 XI8 A0_N XI7 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP12 X PHI XI8 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP13 XI9 S VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP14 XI10 A0_N XI9 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP15 X PHI XI10 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP16 XI11 S VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP17 XI12 A0_N XI11 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP18 X PHI XI12 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XN1 XI13 S VLL VSS sg13_lv_nmos w=0.50u l=0.25u ng=1 m=1
+XN2 XI14 A1_N XI13 VSS sg13_lv_nmos w=0.50u l=0.25u ng=1 m=1
+XN3 X PHIB XI14 VSS sg13_lv_nmos w=0.50u l=0.30u ng=1 m=1
+XN4 XI15 S_N VLL VSS sg13_lv_nmos w=0.50u l=0.25u ng=1 m=1
+XN5 XI16 A0_N XI15 VSS sg13_lv_nmos w=0.50u l=0.25u ng=1 m=1
+XN6 X PHIB XI16 VSS sg13_lv_nmos w=0.50u l=0.30u ng=1 m=1
+XN7 XI17 S VLH VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN8 XI18 A1 XI17 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN9 X PHIB XI18 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN10 XI19 S_N VLH VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN11 XI20 A0 XI19 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN12 X PHIB XI20 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+* LOGIC STAGE, X_N RAIL
+XP19 X_NI21 S_N VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP20 X_NI22 A1 X_NI21 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP21 X_N PHI X_NI22 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP22 X_NI23 S_N VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP23 X_NI24 A1 X_NI23 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP24 X_N PHI X_NI24 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP25 X_NI25 S_N VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP26 X_NI26 A1 X_NI25 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP27 X_N PHI X_NI26 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP28 X_NI27 S VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP29 X_NI28 A0 X_NI27 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP30 X_N PHI X_NI28 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP31 X_NI29 S VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP32 X_NI30 A0 X_NI29 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP33 X_N PHI X_NI30 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP34 X_NI31 S VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP35 X_NI32 A0 X_NI31 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XP36 X_N PHI X_NI32 VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+XN13 X_NI33 S VLL VSS sg13_lv_nmos w=0.50u l=0.25u ng=1 m=1
+XN14 X_NI34 A1 X_NI33 VSS sg13_lv_nmos w=0.50u l=0.25u ng=1 m=1
+XN15 X_N PHIB X_NI34 VSS sg13_lv_nmos w=0.50u l=0.30u ng=1 m=1
+XN16 X_NI35 S_N VLL VSS sg13_lv_nmos w=0.50u l=0.25u ng=1 m=1
+XN17 X_NI36 A0 X_NI35 VSS sg13_lv_nmos w=0.50u l=0.25u ng=1 m=1
+XN18 X_N PHIB X_NI36 VSS sg13_lv_nmos w=0.50u l=0.30u ng=1 m=1
+XN19 X_NI37 S VLH VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN20 X_NI38 A1_N X_NI37 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN21 X_N PHIB X_NI38 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN22 X_NI39 S_N VLH VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN23 X_NI40 A0_N X_NI39 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN24 X_N PHIB X_NI40 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+* BOOST STAGE
+XP37 X X_N PHI VDD sg13_lv_pmos w=0.15u l=0.14u ng=1 m=1
+XN25 X X_N BNXA VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XN26 BNXA PHI PHIB VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN27 X X_N BNXB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XN28 BNXB PHI PHIB VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN29 X X_N BNXC VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XN30 BNXC PHI PHIB VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XP38 X_N X PHI VDD sg13_lv_pmos w=0.15u l=0.14u ng=1 m=1
+XN31 X_N X BNXNA VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XN32 BNXNA PHI PHIB VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN33 X_N X BNXNB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XN34 BNXNB PHI PHIB VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XN35 X_N X BNXNC VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XN36 BNXNC PHI PHIB VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+.ends
