@@ -209,6 +209,10 @@ class Router:
                     if crowd_contact[i, j]:
                         history_contact[i, j] += crowd_contact[i, j]
                         crowded_nets.add(net.name)
+                if self._rects_clash(net.name):
+                    for layer, i, j in route["pin_nodes"]:
+                        history[layer][i, j] += 1
+                    crowded_nets.add(net.name)
             if not crowded_nets and self.rounds >= SETTLE:
                 return
             penalty *= 1.3
@@ -217,9 +221,30 @@ class Router:
             wire, contact = self.crowding(net.name)
             route = self.routes[net.name]
             if any(wire[l][i, j] for l, i, j in list(route["nodes"]) + route["pin_nodes"]) or any(
-                    contact[i, j] for i, j in route["contacts"]):
+                    contact[i, j] for i, j in route["contacts"]) or self._rects_clash(net.name):
                 names.append(net.name)
         raise PairedrailError(f"nets {', '.join(sorted(names))} still crowd each other after {rounds} rounds")
+
+    def _rects_clash(self, name):
+        """Whether the pin or a via pad of name comes closer to another net's wire or contact than the spacing.
+
+        A pin or a pad is larger than a wire, so a wire that keeps its space from the pin's nodes can still
+        crowd the pin itself; the net that owns the rectangle then counts as crowded too.
+        """
+        route = self.routes[name]
+        rects = [(None, METAL, *rect) for rect in ([route["pin"]] if route.get("pin") else []) + route.get("pads", [])]
+        if not rects:
+            return False
+        g = self.grid
+        wire, contact = self._rect_maps(rects)
+        for other, found in self.routes.items():
+            if other == name:
+                continue
+            if any(layer == METAL and wire[METAL][i, j] for layer, i, j in found["nodes"]):
+                return True
+            if any(contact[i, j] for i, j in found["contacts"]):
+                return True
+        return False
 
     def _route(self, net, hard, cost, contact_cost):
         """Join every terminal of net, or each to an anchor."""

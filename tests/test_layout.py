@@ -287,6 +287,18 @@ def test_a_clock_route_keeps_other_nets_off_the_pad_of_its_via():
     assert pads == [] and close
 
 
+
+@pytest.mark.parametrize("gap, clash", [(180, False), (175, True)])
+def test_a_pin_crowded_by_a_wire_counts_as_crowded(gap, clash):
+    """A wire at row 6 (y 510, top edge 590) and a pin whose lower edge lies gap above that edge."""
+    router = small_router()
+    router.routes["A"] = {"nodes": {(METAL, i, 6) for i in range(20)}, "contacts": set(), "pin": None, "pin_nodes": []}
+    bottom = 590 + gap
+    router.routes["B"] = {"nodes": set(), "contacts": set(), "pin": (600, bottom, 1280, bottom + 210), "pin_nodes": []}
+    assert router._rects_clash("B") is clash
+    assert router._rects_clash("A") is False
+
+
 # TEMPLATE
 
 def test_case_row_reads():
