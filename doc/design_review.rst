@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first review of the plan found an operating point with no power-clock frequency, Logic-supply tracks that the platform's power grid shorted to the rails, a block flow that broke the tracks with kit cells, and a library that lost to static CMOS on energy (R1 to R12). A second reading of the plan and its specification gave four more cases (S1 to S4). A second review round took the clocked Boost stage of the first bl_buf and found that it fails a bl_mux2 chain at ss, that a stage takes almost no wiring beyond the bench's own, and that the energy figure credited charge which a bias generator cannot return (R13 to R20). Each row gives the fix that the project carries and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, and signoff/pending holds the item until it lands.
+The first review of the plan found an operating point with no power-clock frequency, Logic-supply tracks that the platform's power grid shorted to the rails, a block flow that broke the tracks with kit cells, and a library that lost to static CMOS on energy (R1 to R12). A second reading of the plan and its specification gave four more cases (S1 to S4). A second review round took the clocked Boost stage of the first bl_buf and found that it fails a bl_mux2 chain at ss, that a stage takes almost no wiring beyond the bench's own, and that the energy figure credited charge which a bias generator cannot return (R13 to R20). The review of the shared-bank stage found that it fails 10 percent of internal skew and recorded the Boost stage current away from tt (R21, R22). Each row gives the fix that the project carries and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, and signoff/pending holds the item until it lands.
 
 Review findings
 ---------------
@@ -173,8 +173,63 @@ The cases come from the review's decks and probes (Design review of the architec
 Stage review
 ------------
 
-The plan gives the new stage to a reviewer who had no part in it once a candidate meets all three targets
-on the schematic: bl_mux2 right at 250 MHz at ss with 4 fF per rail with margin for extraction, at most
-100 nA of static current at tt, and less energy than the kit chain. No candidate of the sizing study meets
-the first (doc/sizing.rst), so that review has not been held. It stays open with the bl_mux2 rows in
-signoff/pending, and the stage's misses are listed there with their measured figures.
+The shared-bank stage (doc/sizing.rst, Stages outside the class) met all three targets on the schematic, so
+it went to a reviewer who had no part in it, with the requirements and a design note only. The review ran
+on the schematics of variants o_shh12p2sf6 (bl_mux2) and o_fam12 (bl_buf, bl_nand2) and on b2 (cells/)
+wherever a failure showed, with decks of its own whose baseline reproduced the runner's bl_mux2 figure at
+tt exactly (0 wrong bits, min_swing_frac 0.911). Those decks and their generators stayed in a scratch
+folder and are not in the repository. Nothing was extracted. The review found two faults, each shown with a
+failing deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 24 24 24 18
+
+   * - Id
+     - Severity
+     - Case
+     - Fix
+     - Test or run
+     - Part that brings it
+   * - R21
+     - high
+     - Internal skew of 10 percent of the period breaks the shared-bank stage at tt, 250 MHz and 2 fF, judged
+       at each stage's own power-clock peak. With PHIB leading or lagging PHI by 10 percent at every gate,
+       the stages whose complement clock lags miss 0.8 VDD (bl_mux2: 51 wrong bits at +10 percent, least
+       swing 0.750, and 25 at -10 percent, 0.766), and all six points with 10 percent of internal skew fail.
+       b2 passes internal skew alone but fails the two points where internal and external skew have the
+       same sign (9 wrong bits at +10/+10 percent and 19 at -10/-10 percent, least swing 0.669). In the new
+       stage the high rail stays at 1.07 to 1.12 V at the peak, because its bank node H is joined to it
+       through the conducting chains, against 1.13 to 1.16 V in b2. Plus and minus 5 percent pass (0.858
+       and 0.877).
+     - None yet. cells/ keeps b2, and the shared-bank stage is not taken until it passes the skew points.
+       Neither stage meets the skew target of the specification on this evidence.
+     - The review's chain decks with clocks of their own per stage (not kept). The shmoo of the ring will
+       judge the drawn cells.
+     - The ring and pairedrail shmoo (pairedrail:spec:skew_10pct, project:command:shmoo).
+   * - R22
+     - medium
+     - The Boost stage current in a held Logic phase is 406 nA at tt and 125 C, 667 nA at ff (1.32 V, vlh
+       0.885 V and vll 0.435 V from a threshold of 0.45 V) and 25 C, and 1397 nA at ff and 125 C, worst
+       master bl_nand2, per cell. b2 gives the same figures, because the Boost stage is the same.
+     - None. The specification states the limit at tt, where both stages draw 92 nA, and ff is not one of
+       its corners. The figures are recorded here for the bias generator and the block's leakage.
+     - The bias bench at tt (binding, 91.9 nA) and at ss (printed, 79.9 nA) in signoff run.
+     - None.
+
+What the review ran without a failure:
+
+- Start-up from clocks parked at VDD/2 for three periods, with either phase first, bl_mux2 at tt (2 fF)
+  and ss (4 fF) and bl_nand2 and bl_buf at tt. Every stage was right from its first peak. Parked, the
+  outputs sit at about vlh and vll with the sign of the parked inputs, and a chain of nine stages draws
+  52 nA from vlh at tt, against 15 nA for b2.
+- External skew of plus and minus 10 percent alone, and the o_fam12 bl_nand2 and bl_buf chains at tt.
+- The select path at ss with 4 fF: an output that flips through S in every cycle is right to 275 MHz
+  (b2 fails at 200 MHz on the same deck), and S toggling with the data held leaves the output at 0.891 VDD.
+- A capture latch on VDD and VSS, open while the driver's phase is high, as bl_ebufn will need. At tt
+  both stages write it correctly. At ss the latch still captures the right value, but its load pulls the
+  driver's swing at its peak down to 0.60 VDD in the new stage and 0.20 VDD in b2 (0.90 and 0.79 VDD
+  without the latch). bl_ebufn's input load must therefore be designed against the driver's swing.
+
+Not run: skew at ss or with 4 fF, bl_entry (no design yet), any extracted figure, a chain at ff, and the
+exact internal skew at which the new stage starts to fail (between 5 and 10 percent for bl_mux2).

@@ -50,7 +50,7 @@ The Boost stage is a plain PMOS pair at L = 0.14 um with its sources on B, and a
 
 The _a master has B = PHI and C = PHIB, and the _b master is the same with the two clocks exchanged. bl_mux2 has 62 devices of 31.8 um total width, bl_nand2 42 devices of 20.3 um and bl_buf 30 devices of 13.4 um (per master, counted from the schematics).
 
-The stage meets the static current limit and the energy row, and it misses the frequency target by a wide margin. The eight-stage bl_mux2 chain is correct to 200 MHz at ss with 4 fF of wiring per rail and stage, and to 225 MHz with 2 fF, so it fails the binding row fmax_bl_mux2 (250 MHz at ss with 2 fF) on the schematic already. No variant of the class that we tried does better than about 25 MHz above it on the stress deck below, and none reaches 250 MHz at ss with 4 fF. A stage outside the class, with a bank of headers and a bank of footers shared by each rail's Logic chains, meets all three targets on the schematic (Stages outside the class), but the generator does not yet draw it well, so cells/ holds this stage.
+The stage meets the static current limit and the energy row, and it misses the frequency target by a wide margin. The eight-stage bl_mux2 chain is correct to 200 MHz at ss with 4 fF of wiring per rail and stage, and to 225 MHz with 2 fF, so it fails the binding row fmax_bl_mux2 (250 MHz at ss with 2 fF) on the schematic already. No variant of the class that we tried does better than about 25 MHz above it on the stress deck below, and none reaches 250 MHz at ss with 4 fF. A stage outside the class, with a bank of headers and a bank of footers shared by each rail's Logic chains, meets all three targets on the schematic (Stages outside the class), but it fails 10 percent of internal skew (doc/design_review.rst, R21) and the generator does not yet draw it well, so cells/ holds this stage.
 
 Figures of the chosen stage
 ---------------------------
@@ -626,7 +626,7 @@ The fastest Logic stage that we found keeps every fixed point of the plan and le
 - The pull-down of each term is one chain from F to the rail, the select device next to F and the data device next to the rail.
 - The Boost stage is that of b2, unchanged.
 
-Every PMOS bulk is on VDD and every NMOS bulk on VSS, every device is sg13_lv with one finger, and no device is wider than its strip. Between a stage's Logic devices and its output there is now no clocked device. The Logic stage is still cut off from the supplies while the Boost stage drives the rails, because the headers and footers are off, but the chains that conduct are joined to the rail during the Boost phase. The paper's clocked devices decouple the Logic stage from the output nodes while Boost drives them (Energy-efficient GHz-class charge-recovery logic, Section II-A), so this stage departs from the paper's structure, though not from the plan's clocked cut-off from vlh and vll. cells/ keeps b2 until the generator draws the new stage well (doc/design.rst, Layout variants) and the stage review of doc/design_review.rst is answered.
+Every PMOS bulk is on VDD and every NMOS bulk on VSS, every device is sg13_lv with one finger, and no device is wider than its strip. Between a stage's Logic devices and its output there is now no clocked device. The Logic stage is still cut off from the supplies while the Boost stage drives the rails, because the headers and footers are off, but the chains that conduct are joined to the rail during the Boost phase. The paper's clocked devices decouple the Logic stage from the output nodes while Boost drives them (Energy-efficient GHz-class charge-recovery logic, Section II-A), so this stage departs from the paper's structure, though not from the plan's clocked cut-off from vlh and vll. cells/ keeps b2 until the generator draws the new stage well (doc/design.rst, Layout variants) and the stage passes 10 percent of internal skew, which the stage review found it fails (doc/design_review.rst, R21).
 
 .. list-table:: Devices of variant o_shh12p2sf6 (bl_mux2), per rail
    :header-rows: 1
@@ -956,6 +956,6 @@ What was not run
 Open points
 -----------
 
-- The chosen stage of the class misses the frequency target. On the schematic its bl_mux2 chain at ss is correct to 225 MHz with 2 fF and 200 MHz with 4 fF, against 300 MHz with 4 fF that was asked for margin and 250 MHz with 2 fF in the row fmax_bl_mux2. The shared-bank stage (Stages outside the class) meets all three targets on the schematic, and the generator does not yet draw it well, so cells/ keeps b2 for now.
+- The chosen stage of the class misses the frequency target. On the schematic its bl_mux2 chain at ss is correct to 225 MHz with 2 fF and 200 MHz with 4 fF, against 300 MHz with 4 fF that was asked for margin and 250 MHz with 2 fF in the row fmax_bl_mux2. The shared-bank stage (Stages outside the class) meets all three targets on the schematic, but it fails 10 percent of internal skew (doc/design_review.rst, R21) and the generator does not yet draw it well, so cells/ keeps b2 for now.
 - The second design review (R19) reports a point of the same description that was correct at 250 MHz at ss with 4 fF. Drawn in this class (variant r19, single-finger devices with their own diffusion, wider devices as parallel chains) and judged on chain_mux2, it gives 58 wrong bits there and is correct to 175 MHz. The two figures come from different decks and device descriptions, and we have not reproduced the review's deck.
 - Layout can share a drain between two headers that sit side by side, which the schematic does not show. Extraction will tell whether that gain outweighs the wiring.
