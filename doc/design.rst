@@ -45,7 +45,10 @@ Metal1 may also run over either strip wherever the strip holds no contact, from 
 to 0.18 um below the VDD rail, which gives long nets such as a select room to pass the Boost stage over the
 nearly empty PMOS strip there. A clock net that has no contact under its track ends at a via on that track,
 at a place where the strip below leaves room, and the via's pad is part of its route, so that other nets
-keep clear of it.
+keep clear of it. A pin is taller than a wire, so a wire can crowd a pin while it keeps its space from the
+pin's nodes. The wire is then made to pay, and after 100 rounds the pin's nodes pay as well, so that a pin
+that no wire can get round moves instead. The cells of cells/ route in fewer rounds, so this leaves them as
+they were, and the planted cut of a Boost gate (tests/faults/cut_boost_gate.patch) needs it to route.
 
 The two rails of a pair (X and X_N, A and A_N) load the stage that drives them through their coupling twice
 over, because it opposes the difference that the Logic stage builds. The router therefore charges a net

@@ -20,6 +20,7 @@ ROW_COST = 3  # Metal1 under a clock track, or over a strip, couples to it
 # of a pair counts twice against the difference that the Logic stage builds.
 PAIR_COST = 4
 PAIR_REACH = 9  # grid steps, just over two Metal1 tracks
+PIN_PATIENCE = 100  # rounds before a crowded pin pays for its own place
 SETTLE = 3  # rounds at least, so that each rail of a pair is routed again beside the other's route
 
 
@@ -209,10 +210,11 @@ class Router:
                     if crowd_contact[i, j]:
                         history_contact[i, j] += crowd_contact[i, j]
                         crowded_nets.add(net.name)
-                if self._rects_clash(net.name):
+                # The wire that crowds a pin is flagged above. Once negotiation drags on, the pin's own nodes pay
+                # too, so that a pin that no wire can get round moves instead.
+                if self.rounds > PIN_PATIENCE and self._rects_clash(net.name):
                     for layer, i, j in route["pin_nodes"]:
                         history[layer][i, j] += 1
-                    crowded_nets.add(net.name)
             if not crowded_nets and self.rounds >= SETTLE:
                 return
             penalty *= 1.3
