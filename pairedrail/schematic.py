@@ -19,7 +19,7 @@ class Chain:
     kind: str
     rail: str  # the output rail, or a bank's node
     far: str
-    devices: tuple  # from rail outwards
+    devices: tuple  # from the rail end outwards
     serves: str = None  # the output rail of a bank's chain
 
     @property
@@ -54,7 +54,7 @@ def read(function, master, path=None):
     boost, complement = function.masters[master]
     rails = function.outputs
     found = devices.series_chains(list(parts.values()), ports, path)
-    banks = {end for start, _, end in found for end in (start, end) if end not in ports}
+    banks = {net for start, _, end in found for net in (start, end) if net not in ports}
     chains = [
         _chain(path, start, chain, end, rails, set(function.inputs), boost, complement, banks)
         for start, chain, end in found
@@ -89,7 +89,7 @@ def _chain(path, start, chain, end, rails, inputs, boost, complement, banks):
     ordered = tuple(chain if start == rail else chain[::-1])
     other = rails[1 - rails.index(rail)]
     if far in banks:
-        if any(part.g not in inputs for part in ordered) or far not in {part.d for part in ordered} | {part.s for part in ordered}:
+        if any(part.g not in inputs for part in ordered):
             raise PairedrailError(
                 f"{path}: the stack {names} from {rail} to the bank {far} has gates {' '.join(p.g for p in ordered)}; "
                 f"a stack on a bank holds data devices only"
