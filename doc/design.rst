@@ -135,14 +135,15 @@ on the other, so each output spans about 12.5 um of the 19.68 um cell.
 We tried to shorten the cell by joining each strip's stacks end to end, the first rail's Logic and Boost
 stacks, then the second's, so that the outputs meet in the middle (benches/layout/joined_strips.patch,
 applied to a copy of the project, with ``--set boost.JOIN_GROUPS=1`` for one island per strip and without
-it for a gap between the four groups). bl_buf_a shrank to 11.52 um (groups joined) and 13.44 um (gaps) and
-routed in 156 and 213 rounds. bl_buf_b, whose headers must reach the PHIB track across the channel and
+it for a gap between the four groups). bl_buf_a shrank to 11.52 um (groups joined), which did not route in
+400 rounds, and to 13.44 um (gaps), which routed in 158 rounds. bl_buf_b, whose headers must reach the PHIB track across the channel and
 whose Boost NMOS clock contacts must reach the PHI track, did not route in 200 rounds at 11.52 to 14.40 um
 (gate pitch 0.51 to 0.68 um, ``--set boost.GATE_PITCH=...``) nor in 400 rounds at 13.44 um, and bl_nand2_a
 and bl_nand2_b did not route in 200 rounds at 15.84 to 19.20 um. A joined strip leaves no free column
 opposite those crossings, which the separate Logic and Boost regions leave under each other. At 13.44 um
-the routed bl_buf_a still carried 14.8 um of Metal1 on X, so the joined strips were not kept. The tries of
-200 rounds ran before the router could use Metal1 over the strips.
+the routed bl_buf_a still carried 13.7 um of Metal1 on X, so the joined strips were not kept. The tries of
+200 rounds ran before the router could use Metal1 over the strips and before a crowded pin paid for its
+place, and the others with the router as it stands.
 
 Joining each strip's Boost stacks into one island instead of one island per pair of stacks
 (benches/layout/one_boost_island.patch) saves 1.44 um. bl_buf_a and bl_buf_b (18.24 um) and bl_nand2_a
@@ -178,9 +179,9 @@ The generator also reads the shared-bank stage of doc/sizing.rst (Stages outside
 each rail's Logic chains hang from a bank of parallel headers and a bank of parallel footers, and places
 each bank with its rail's Logic stacks. Its cells are long, because every header and footer is a device of
 its own with its own contacts, and the bank nodes are two more routed nets per rail. With the schematics of
-variant o_fam12 (``--schematic benches/sizing/variants/o_fam12/MASTER.spice --rounds 400``) bl_buf_b
-(30.72 um) routed in 85 rounds with 27.1 um of Metal1 on X, and bl_nand2_b (36.48 um) in 125 rounds, while
-bl_buf_a and bl_nand2_a (30.72 and 36.48 um) did not route, so cells/ keeps the stage of the class. A cell
+variant o_fam12 (``--schematic benches/sizing/variants/o_fam12/MASTER.spice --rounds 400``) bl_buf_a and
+bl_buf_b (30.72 um) routed in 116 and 85 rounds with 18.3 and 27.1 um of Metal1 on X, and bl_nand2_b
+(36.48 um) in 125 rounds, while bl_nand2_a (36.48 um) did not route, so cells/ keeps the stage of the class. A cell
 with banks of two (tests/cases/layout/chain/bl_buf_bank_a.spice) does not route in 500 rounds either, and
 its test is a listed miss.
 

@@ -58,6 +58,11 @@ class Grid:
         return -(-margin // self.pitch) - 1
 
 
+def _rects(route):
+    """The Metal1 rectangles of a route that are larger than its wires: its pin and its via pads."""
+    return [(None, METAL, *rect) for rect in ([route["pin"]] if route.get("pin") else []) + route.get("pads", [])]
+
+
 def _dilate(mask, radius):
     """Nodes within radius steps, in both directions, of a set node."""
     if not mask.any():
@@ -129,7 +134,7 @@ class Router:
             w, p, s = WIRE[layer], PAD[layer], SPACE[layer]
             wire[layer] = _dilate(nodes[layer], g.reach(s + 2 * w)) | _dilate(contacts, g.reach(s + w + p))
             contact |= _dilate(nodes[layer], g.reach(s + w + p)) | _dilate(contacts, g.reach(s + 2 * p))
-        rects = [(None, METAL, *rect) for rect in ([route["pin"]] if route.get("pin") else []) + route.get("pads", [])]
+        rects = _rects(route)
         if rects:
             rect_wire, rect_contact = self._rect_maps(rects)
             wire[METAL] |= rect_wire[METAL]
@@ -231,13 +236,11 @@ class Router:
         """Whether the pin or a via pad of name comes closer to another net's wire or contact than the spacing.
 
         A pin or a pad is larger than a wire, so a wire that keeps its space from the pin's nodes can still
-        crowd the pin itself; the net that owns the rectangle then counts as crowded too.
+        crowd the pin itself.
         """
-        route = self.routes[name]
-        rects = [(None, METAL, *rect) for rect in ([route["pin"]] if route.get("pin") else []) + route.get("pads", [])]
+        rects = _rects(self.routes[name])
         if not rects:
             return False
-        g = self.grid
         wire, contact = self._rect_maps(rects)
         for other, found in self.routes.items():
             if other == name:
