@@ -1,10 +1,8 @@
 import random
 from dataclasses import dataclass
-from functools import partial
-from pathlib import Path
 from typing import Callable
 
-from . import bias, cells, files
+from . import cells
 from .errors import PairedrailError
 
 SEED = 20250  # chained data of stage 1
@@ -356,17 +354,3 @@ else
   end
 end
 """
-
-
-DECKS = {f"chain_{name}.sp": partial(deck, name) for name in FUNCTIONS}
-DECKS |= {f"load_{name}.sp": partial(load_deck, name) for name in FUNCTIONS}
-DECKS["bias.sp"] = bias.deck
-
-
-def run(args):
-    out = Path(args.out_dir)
-    built = [cells.function(name).name for name in args.cells] if args.cells else None
-    texts = {name: make(bias.masters(built)) if name == "bias.sp" else make() for name, make in DECKS.items()}
-    for name, text in texts.items():
-        files.replace(out / name, text)
-        print(out / name)

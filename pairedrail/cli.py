@@ -34,7 +34,7 @@ def _parser():
     benches = commands.add_parser("benches", help="write the generated bench decks")
     benches.add_argument("--out-dir", default="benches")
     benches.add_argument("--cells", nargs="+", metavar="FUNCTION", help="functions built, whose masters the bias bench takes")
-    benches.set_defaults(module="chain")
+    benches.set_defaults(module="benches")
 
     # not built yet
     for name, text in (

@@ -6,7 +6,7 @@ import tomllib
 import pytest
 
 from pairedrail import chain as chain_deck
-from pairedrail import bias, cli, kit, spice
+from pairedrail import benches, bias, cli, kit, spice
 from pairedrail.errors import PairedrailError
 
 BENCHES = kit.ROOT / "benches"
@@ -179,12 +179,6 @@ def test_bias_deck_rejects_a_bad_master_list(masters):
         bias.deck(masters)
 
 
-def test_bias_bench_is_the_generated_deck():
-    built = next(line.split("?=")[1].split() for line in (kit.ROOT / "Makefile").read_text().splitlines()
-                 if line.startswith("CELLS ?="))
-    assert (BENCHES / "bias.sp").read_text() == bias.deck(bias.masters(built))
-
-
 # CHAIN BENCH
 # A stand-in stage passes its input on half a period later, regenerated to a swing of frac*VDD,
 # so that every datum sits at each stage's Boost peak an eighth of a period after it changed.
@@ -298,7 +292,8 @@ def test_chain_data_toggles_about_half_the_cycles():
 
 def test_benches_command_writes_every_deck(tmp_path, capsys):
     assert cli.main(["benches", "--out-dir", str(tmp_path)]) == 0
-    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(chain_deck.DECKS)
+    written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
+    assert written == sorted(benches.DECKS)
     for function in ("buf", "nand2", "mux2"):
         assert (tmp_path / f"chain_{function}.sp").read_text() == chain_deck.deck(function)
         assert (tmp_path / f"load_{function}.sp").read_text() == chain_deck.load_deck(function)

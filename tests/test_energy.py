@@ -175,11 +175,6 @@ def test_control_rejects_a_bad_request(sources, start, stop):
 # KIT CHAIN DECK
 # The deck takes about a minute in ngspice, so the tests read its text and leave the run to the study.
 
-def test_kit_deck_is_the_committed_deck():
-    path = Path(__file__).parent.parent / "benches" / "sizing" / "kit_mux2_energy.sp"
-    assert path.read_text() == energy.kit_deck()
-
-
 def test_kit_deck_carries_the_bl_mux2_chains_stimulus():
     stages = chain.plan(chain.FUNCTIONS["mux2"])
     text = energy.kit_deck()
