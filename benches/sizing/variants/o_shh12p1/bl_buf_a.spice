@@ -1,4 +1,5 @@
 * bl_buf_a: Boost Logic buffer, boosts on PHI
+* Written by benches/sizing/write_variants.py (.venv/bin/python benches/sizing/write_variants.py o_shh12p1); do not edit.
 .subckt bl_buf_a A A_N X X_N PHI PHIB VLH VLL VDD VSS
 * LOGIC STAGE, X RAIL
 XP1 XU1A1 A_N VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1

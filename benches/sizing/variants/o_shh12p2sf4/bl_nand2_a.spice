@@ -1,4 +1,5 @@
 * bl_nand2_a: Boost Logic NAND2, boosts on PHI
+* Written by benches/sizing/write_variants.py (.venv/bin/python benches/sizing/write_variants.py o_shh12p2sf4); do not edit.
 .subckt bl_nand2_a A A_N B B_N Y Y_N PHI PHIB VLH VLL VDD VSS
 * LOGIC STAGE, Y RAIL
 XP1 YU1A1 A VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
