@@ -219,7 +219,7 @@ Benches
 Variants
 --------
 
-Every variant is a folder benches/sizing/variants/NAME with its masters' schematics (bl_mux2 only, except r19, p3w60 and b2, which hold all six masters). Each row names the variant it changes. The first figure comes from `.venv/bin/python benches/sizing/variants.py NAME --bench chain_mux2 --corner ss --wire 4`, which stops at the first wrong frequency, so it is the figure at 250 MHz. The second comes from `.venv/bin/python benches/sizing/variants.py NAME --bench flip_mux2 --corner ss`. The flip deck judges only flips through the chained input, the case that fails first in chain_mux2, and its largest frequency runs about 25 MHz above that of chain_mux2 (b2: 225 MHz against 200 MHz, r19: 187.5 MHz against 175 MHz). The static current comes from `--bench bias --corner tt` over the variant's bl_mux2 masters. Variants over 100 nA (a Boost PMOS pair at L = 0.13 um or wider, a plain Boost NMOS pair) are references for speed only.
+Every variant is a folder benches/sizing/variants/NAME with its masters' schematics (bl_mux2 only, except r19, p3w60 and b2, which hold all six masters). benches/sizing/write_variants.py writes every folder's schematics from a table that gives each variant's base and what it changes, with `.venv/bin/python benches/sizing/write_variants.py [NAME ...]` (every variant when no NAME is given), and its `--check` writes nothing and lists each file that differs from what it would write. Each row names the variant it changes. The first figure comes from `.venv/bin/python benches/sizing/variants.py NAME --bench chain_mux2 --corner ss --wire 4`, which stops at the first wrong frequency, so it is the figure at 250 MHz. The second comes from `.venv/bin/python benches/sizing/variants.py NAME --bench flip_mux2 --corner ss`. The flip deck judges only flips through the chained input, the case that fails first in chain_mux2, and its largest frequency runs about 25 MHz above that of chain_mux2 (b2: 225 MHz against 200 MHz, r19: 187.5 MHz against 175 MHz). The static current comes from `--bench bias --corner tt` over the variant's bl_mux2 masters. Variants over 100 nA (a Boost PMOS pair at L = 0.13 um or wider, a plain Boost NMOS pair) are references for speed only.
 
 .. list-table:: Variants of the bl_mux2 stage at ss with 4 fF per rail, on the schematic
    :header-rows: 1
