@@ -349,3 +349,34 @@ def test_variant_configuration_points_at_the_variant():
     assert config["library"]["schematic"] == "benches/sizing/variants/b2/{cell}.spice"
     _, final = variants.configuration("final", "chain_buf", "ss")
     assert tomllib.loads(final)["library"]["schematic"] == "cells/*/{cell}.spice"
+
+
+# VARIANT ENERGY
+# The runner's energy figures come from energy.account, so a wrong credit fails tests/test_energy.py.
+
+ENERGY_OUTPUT = "e_phi_fj = 100\ne_phib_fj = 80\ne_vlh_fj = 30\ne_vll_fj = -20\ne_vdd_fj = 10\nvll_volts = 0.374\n"
+
+
+def test_variant_energy_counts_the_vll_sink_only_with_credit():
+    figures = load_variants().energy_figures(ENERGY_OUTPUT)
+    share = 8 * 28
+    assert figures["energy_fj"] == pytest.approx(200 / share, rel=1e-12)
+    assert figures["energy_no_credit_fj"] == pytest.approx(220 / share, rel=1e-12)
+    assert figures["vll_sink_ua"] == pytest.approx(20e-15 / 0.374 / (28 * 4e-9) / 8 * 1e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("output", [
+    ENERGY_OUTPUT.replace("vll_volts = 0.374\n", ""),
+    ENERGY_OUTPUT.replace("e_vdd_fj = 10", "e_vdd_fj = ten"),
+    ENERGY_OUTPUT.replace("e_phib_fj = 80\n", ""),
+])
+def test_variant_energy_of_a_missing_or_garbled_figure_fails(output):
+    with pytest.raises(PairedrailError):
+        load_variants().energy_figures(output)
+
+
+def test_variant_energy_deck_prints_each_source_and_no_sum():
+    deck = load_variants().energy_deck(2)
+    printed = [line.strip() for line in deck.splitlines() if line.strip().startswith(("echo \"e_", "echo \"v"))]
+    assert printed == [f'echo "e_{label}_fj = $&e_{label}_fj"' for label in ("phi", "phib", "vlh", "vll", "vdd")] + [
+        'echo "vll_volts = $&vll_volts"']

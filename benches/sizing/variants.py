@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from pairedrail import bias, chain, energy, files
+from pairedrail import bias, chain, energy, files, spice
 from pairedrail.errors import PairedrailError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -21,6 +21,13 @@ SUPPLIES = ("PHI", "PHIB", "VLH", "VLL", "VDD", "VSS")
 BOOST = {"a": "PHI", "b": "PHIB"}
 SIZING_DECKS = {"flip_mux2": SIZING / "flip_mux2.sp"}
 GENERATED = ("energy_mux2",)
+ENERGY_SOURCES = (
+    energy.Source("phi", "VPHI", "phi", "clock"),
+    energy.Source("phib", "VPHIB", "phib", "clock"),
+    energy.Source("vlh", "VVLH", "vlh", "dc"),
+    energy.Source("vll", "VVLL", "vll", "dc"),
+    energy.Source("vdd", "VVDD", "vdd", "dc"),
+)
 MINUTES = 180
 FIGURE = re.compile(r"^[a-z][a-z0-9_]* = \S+$", re.M)
 AT = re.compile(r"^[a-z][a-z0-9_]*=[-+0-9.eE]+$")
@@ -98,44 +105,34 @@ def energy_deck(wire_ff):
 
     period = 1 / energy.KIT_FREQ
     start, stop = energy.kit_window(chain.FILL, chain.CYCLES)
-    cycles = round(stop - start)
-    sources = [
-        energy.Source("phi", "VPHI", "phi", "clock"),
-        energy.Source("phib", "VPHIB", "phib", "clock"),
-        energy.Source("vlh", "VVLH", "vlh", "dc"),
-        energy.Source("vll", "VVLL", "vll", "dc"),
-        energy.Source("vdd", "VVDD", "vdd", "dc"),
-    ]
-    share = chain.STAGES * cycles
     lines += [
         "",
         ".control",
         f"tran {period / chain.POINTS:g} {(chain.CYCLES + chain.STAGES / 2 + 0.5) * period:g} 0 {period / 200:g}",
     ]
-    lines += energy.control(sources, start * period, stop * period)
-    # A DC source that delivers negative energy sinks charge, which the no-credit figure counts as zero.
+    lines += energy.control(ENERGY_SOURCES, start * period, stop * period)
     lines += [
-        "* PER STAGE AND CYCLE",
-        f"let energy_fj = (e_phi_fj + e_phib_fj + e_vlh_fj + e_vll_fj + e_vdd_fj)/{share}",
-        "let dc_fj = 0",
-        "if e_vlh_fj > 0",
-        "  let dc_fj = dc_fj + e_vlh_fj",
-        "end",
-        "if e_vll_fj > 0",
-        "  let dc_fj = dc_fj + e_vll_fj",
-        "end",
-        "if e_vdd_fj > 0",
-        "  let dc_fj = dc_fj + e_vdd_fj",
-        "end",
-        f"let energy_no_credit_fj = (e_phi_fj + e_phib_fj + dc_fj)/{share}",
-        f"let vll_sink_ua = -e_vll_fj*1e-15/v(vll)[0]/{cycles * period:g}/{chain.STAGES}*1e6",
-        'echo "energy_fj = $&energy_fj"',
-        'echo "energy_no_credit_fj = $&energy_no_credit_fj"',
-        'echo "vll_sink_ua = $&vll_sink_ua"',
+        "let vll_volts = v(vll)[0]",
+        'echo "vll_volts = $&vll_volts"',
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def energy_figures(output, where="the energy run"):
+    """Per stage and cycle, through the one accounting of pairedrail/energy.py."""
+    energies = energy.read(output, [source.label for source in ENERGY_SOURCES], where)
+    vll = spice.measure(output, "vll_volts", where)
+    start, stop = energy.kit_window(chain.FILL, chain.CYCLES)
+    kinds = {source.label: source.kind for source in ENERGY_SOURCES}
+    figures = energy.account(energies, kinds, stages=chain.STAGES, cycles=round(stop - start),
+                             freq=energy.KIT_FREQ, vll=vll)
+    return {
+        "energy_fj": figures.credited_fj,
+        "energy_no_credit_fj": figures.no_credit_fj,
+        "vll_sink_ua": figures.sink_ua,
+    }
 
 
 def edited(deck, path, wire_ff, start_mhz, step_mhz):
@@ -273,11 +270,19 @@ def main():
     # signoff summarises only the figures that a row judges, so print every figure of the run
     if not log.is_file():
         fail(f"the run left no log at {log.relative_to(ROOT)}")
-    figures = FIGURE.findall(log.read_text())
+    output = log.read_text()
+    figures = FIGURE.findall(output)
     if not figures:
         fail(f"{log.relative_to(ROOT)} holds no figure")
     for figure in figures:
         print(figure)
+    if args.bench == "energy_mux2":
+        try:
+            accounted = energy_figures(output, str(log.relative_to(ROOT)))
+        except PairedrailError as error:
+            fail(str(error))
+        for name, value in accounted.items():
+            print(f"{name} = {value:.6g}")
     sys.exit(result.returncode)
 
 
