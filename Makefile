@@ -1,5 +1,8 @@
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
+UV_VENV := build/tools
+UV := $(UV_VENV)/bin/uv
+UV_VERSION := 0.13.15
 # run the tree's own package, also in a copy of the project
 PAIREDRAIL := $(PYTHON) -m pairedrail.cli
 CELLS ?= bl_buf bl_nand2
@@ -18,13 +21,14 @@ endif
 
 venv: $(VENV)/.done
 
-# uv reads the machine's certificate store, as pip does here
+# Debian's python3 refuses pip installs, so uv goes into a venv of the chosen Python's own.
+# uv reads the machine's certificate store, as pip does here.
 $(VENV)/.done: pyproject.toml
 	@[ -n "$(PY312)" ] || { echo "no Python 3.12 on PATH or under pyenv; give its path as PY312=..." >&2; exit 1; }
-	command -v uv >/dev/null || python3 -m pip install -q uv
-	uv venv -q --allow-existing -p $(PY312) $(VENV)
-	VIRTUAL_ENV=$(VENV) uv pip install -q -e .
-	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps ihp-gdsfactory==2.0.1
+	[ -x $(UV) ] || { $(PY312) -m venv --clear $(UV_VENV) && $(UV_VENV)/bin/pip install -q uv==$(UV_VERSION); }
+	$(UV) venv -q --allow-existing -p $(PY312) $(VENV)
+	VIRTUAL_ENV=$(VENV) $(UV) pip install -q -e .
+	VIRTUAL_ENV=$(VENV) $(UV) pip install -q --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
 template: venv

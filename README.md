@@ -13,7 +13,7 @@ make check    # every test, then `signoff run signoff/pairedrail.toml`
 
 `make build` will also run the demo_busmux block once it exists (signoff/pending lists it as not built).
 
-The `chip` machine image has every tool we need. These are `signoff`, ngspice with the kit's OSDI models, KLayout, Magic, Netgen, and IHP SG13G2 under `$PDK_ROOT` (default /opt/pdk). The Python environment is made with uv from the first Python 3.12 found on PATH or under pyenv (`make PY312=/path/to/python3.12` names another), and holds gdsfactory 9.51, gplugins, pdk-schema, scikit-rf and ihp-gdsfactory 2.0.1 (installed with --no-deps). `.ci/run` installs what is missing and runs both commands.
+The `chip` machine image has every tool we need. These are `signoff`, ngspice with the kit's OSDI models, KLayout, Magic, Netgen, and IHP SG13G2 under `$PDK_ROOT` (default /opt/pdk). The Python environment (.venv) is made from Python 3.12. `make venv` takes python3.12 from PATH if there is one, and otherwise the first build under `$PYENV_ROOT/versions/3.12*` (PYENV_ROOT defaults to /root/.pyenv, where the machine image has 3.12.1), and `make PY312=/path/to/python3.12` names another. Debian's own python3 refuses pip installs, so the Makefile makes a venv of the chosen Python in build/tools, installs uv 0.13.15 into it with pip, and builds .venv with that uv. The environment holds gdsfactory 9.51, gplugins, pdk-schema, scikit-rf and ihp-gdsfactory 2.0.1 (installed with --no-deps). `.ci/run` installs what is missing and runs both commands, and passes with the image's PATH alone and an empty HOME.
 
 ## Sign-off
 
