@@ -185,10 +185,10 @@ bl_buf_b (30.72 um) routed in 116 and 85 rounds with 18.3 and 27.1 um of Metal1 
 with banks of two (tests/cases/layout/chain/bl_buf_bank_a.spice) does not route in 500 rounds either, and
 its test is a listed miss.
 
-A scratch copy of the router that let the crowding penalty grow by 1.05 to 1.2 per round (against 1.3),
-capped it at 10 to 50 and weighted the history by 1 to 4 did not route the generator's bl_mux2_a in 400
-rounds either. Those settings were not kept. The next step for bl_mux2 is therefore a floorplan with more
-room for its long nets, not more negotiation.
+Slower growth of the crowding penalty, a cap on it and a heavier history were also tried on bl_mux2_a,
+in a copy of the router that the repository does not keep, so this note gives no figure of them. None of
+them routed the cell. The next step for bl_mux2 is therefore a floorplan with more room for its long nets,
+not more negotiation.
 
 Phases
 ------
