@@ -165,7 +165,7 @@ The cases come from the review's decks and probes (Design review of the architec
      - bl_mux2 (pairedrail:spec:fmax_bl_mux2, the load rows and the bl_mux2 cell rows). The max_capacitance check comes with characterisation and demo_busmux (project:block:max_capacitance).
    * - R20
      - medium
-     - The pseudo-NMOS variant met 250 MHz at ss with 4 fF on bl_mux2 only because its clocked PMOS header fights the conducting NMOS tree through the whole Logic phase. It drew 18 uA per cell at tt and 13.9 fJ per stage and cycle without credit, against 5.96 fJ for the kit chain.
+     - The pseudo-NMOS variant met 250 MHz at ss with 4 fF on bl_mux2 only because its clocked PMOS header fights the conducting NMOS tree through the whole Logic phase. The review gives 18 uA per cell at tt and 13.9 fJ per stage and cycle without credit, against 5.96 fJ for a kit chain whose select and A1 are held (Design review, second round, R20). On the stimulus of the energy row, select and data toggling, the kit chain takes 9.54 fJ (doc/sizing.rst, Figures).
      - The pseudo-NMOS variant stays later work and is no fallback for the central cells. It will be judged by the same energy row and by its Logic stage's static current.
      - None yet.
      - The later pseudo-NMOS study (project:study:pseudo_nmos).

@@ -145,7 +145,7 @@ first bl_buf.
 Points the study built on
 -------------------------
 
-The specification's limits are 250 MHz at tt and ss with 2 fF for fmax_bl_buf, fmax_bl_nand2 and fmax_bl_mux2, 100 nA of Boost stage current at tt, and the energy of the kit chain of eight sg13g2_mux2_1 with 2 fF on every output (5.96 fJ per stage and cycle at 250 MHz and tt). The study's own targets were 300 MHz at ss with 4 fF on the bl_mux2 chain (or 250 MHz with 6 fF) as a margin for extraction.
+The specification's limits are 250 MHz at tt and ss with 2 fF for fmax_bl_buf, fmax_bl_nand2 and fmax_bl_mux2, 100 nA of Boost stage current at tt, and the energy of the kit chain of eight sg13g2_mux2_1 with 2 fF on every output at 250 MHz and tt, on the same seeded data as the bl_mux2 chain. The study's own targets were 300 MHz at ss with 4 fF on the bl_mux2 chain (or 250 MHz with 6 fF) as a margin for extraction.
 
 .. list-table:: The three points that the study built on, bl_mux2 on the schematic
    :header-rows: 1
@@ -211,7 +211,7 @@ Benches
      - four bl_mux2 stages whose datum flips in every cycle, stage 0 from ideal data changed T/8 after its Boost peak, stages 1 and 2 through A0 with S held, stage 3 as load, 4 fF per rail. flip_fmax_mhz is the last frequency of a sweep from 125 MHz in 12.5 MHz steps at which stages 0 to 2 keep 0.8 VDD at their Boost peaks of cycles 3 to 5.
    * - energy_mux2
      - written by benches/sizing/variants.py from pairedrail/chain.py and pairedrail/energy.py into build/sizing/variants
-     - the chain_mux2 stimulus at 250 MHz, with the load stage on sources of its own. energy_fj is the energy of every source over cycles 4 to 31 per stage and cycle with returned charge counted, energy_no_credit_fj counts a DC source's negative energy as zero, and vll_sink_ua is the net current into vll per stage. The window is that of the kit chain (benches/sizing/kit_mux2_energy.sp, 5.96 fJ per stage and cycle).
+     - the chain_mux2 stimulus at 250 MHz, with the load stage on sources of its own. energy_fj is the energy of every source over cycles 4 to 31 per stage and cycle with returned charge counted, energy_no_credit_fj counts a DC source's negative energy as zero, and vll_sink_ua is the net current into vll per stage. The window is that of the kit chain (benches/sizing/kit_mux2_energy.sp). The runner reads the energy of each source and the vll level from the log and makes the three figures through pairedrail/energy.py, the accounting that tests/test_energy.py checks against hand calculations.
    * - bias
      - benches/bias.sp for cells/, and for a variant the same deck (pairedrail/bias.py) over the masters in its folder
      - boost_na, the Boost stage current in a held Logic phase of the worst master and data state, with each master's worst and each path's worst
@@ -219,7 +219,7 @@ Benches
 Variants
 --------
 
-Every variant is a folder benches/sizing/variants/NAME with its masters' schematics (bl_mux2 only, except r19, p3w60 and b2, which hold all six masters). benches/sizing/write_variants.py writes every folder's schematics from a table that gives each variant's base and what it changes, with `.venv/bin/python benches/sizing/write_variants.py [NAME ...]` (every variant when no NAME is given), and its `--check` writes nothing and lists each file that differs from what it would write. Each row names the variant it changes. The first figure comes from `.venv/bin/python benches/sizing/variants.py NAME --bench chain_mux2 --corner ss --wire 4`, which stops at the first wrong frequency, so it is the figure at 250 MHz. The second comes from `.venv/bin/python benches/sizing/variants.py NAME --bench flip_mux2 --corner ss`. The flip deck judges only flips through the chained input, the case that fails first in chain_mux2, and its largest frequency runs about 25 MHz above that of chain_mux2 (b2: 225 MHz against 200 MHz, r19: 187.5 MHz against 175 MHz). The static current comes from `--bench bias --corner tt` over the variant's bl_mux2 masters. Variants over 100 nA (a Boost PMOS pair at L = 0.13 um or wider, a plain Boost NMOS pair) are references for speed only.
+Every variant is a folder benches/sizing/variants/NAME with its masters' schematics. The variants of this section hold bl_mux2 only, except r19, p3w60 and b2, which hold all six masters. The b2_buf variants and those of the first bl_buf hold bl_buf only, and the stages outside the class hold all six. benches/sizing/write_variants.py writes every folder's schematics from a table that gives each variant's base and what it changes, with `.venv/bin/python benches/sizing/write_variants.py [NAME ...]` (every variant when no NAME is given), and its `--check` writes nothing and lists each file that differs from what it would write. Each row names the variant it changes. The first figure comes from `.venv/bin/python benches/sizing/variants.py NAME --bench chain_mux2 --corner ss --wire 4`, which stops at the first wrong frequency, so it is the figure at 250 MHz. The second comes from `.venv/bin/python benches/sizing/variants.py NAME --bench flip_mux2 --corner ss`. The flip deck judges only flips through the chained input, the case that fails first in chain_mux2, and its largest frequency runs about 25 MHz above that of chain_mux2 (b2: 225 MHz against 200 MHz, r19: 187.5 MHz against 175 MHz). The static current comes from `--bench bias --corner tt` over the variant's bl_mux2 masters. Variants over 100 nA (a Boost PMOS pair at L = 0.13 um or wider, a plain Boost NMOS pair) are references for speed only.
 
 .. list-table:: Variants of the bl_mux2 stage at ss with 4 fF per rail, on the schematic
    :header-rows: 1
@@ -719,7 +719,7 @@ Every figure comes from `.venv/bin/python benches/sizing/variants.py NAME --benc
      - 4.24 fJ, 5.57 fJ, 0.89 uA
      - --bench energy_mux2 --corner tt
 
-The b2 column repeats the figures of the study of the class. The stage meets all three targets on the schematic. The chain is correct to 300 MHz at ss with 4 fF per rail, the margin that was asked for, to 375 MHz with 2 fF and to 275 MHz with 6 fF. The Boost stage current is that of b2, because the Boost stage is unchanged and the banks add no path to a clock in a held Logic phase. The energy is 1.9 fJ above that of b2 (1.8 fJ without credit) and below the kit chain on both figures. The kit chain's deck (benches/sizing/kit_mux2_energy.sp, run with `ngspice -b` in a scratch folder) gives 9.54 fJ per stage and cycle on the same stimulus as the bl_mux2 chain, select and data toggling, which is the comparison that the energy row makes. The 5.96 fJ of the second design review held the select and A1 (6.06 fJ on our deck), so it is not the figure to meet.
+The b2 column repeats the figures of the study of the class. The stage meets all three targets on the schematic. The chain is correct to 300 MHz at ss with 4 fF per rail, the margin that was asked for, to 375 MHz with 2 fF and to 275 MHz with 6 fF. The Boost stage current is that of b2, because the Boost stage is unchanged and the banks add no path to a clock in a held Logic phase. The energy is 1.9 fJ above that of b2 (1.8 fJ without credit) and below the kit chain on both figures. The energy row compares the bl_mux2 chain with the kit chain on the same stimulus, select and data toggling. The kit chain's deck (benches/sizing/kit_mux2_energy.sp, written by `pairedrail benches`) gives 9.54 fJ per stage and cycle with `ngspice -b benches/sizing/kit_mux2_energy.sp` from the repository's root, and that is the figure to meet.
 
 .. list-table:: The other variants with runner figures
    :header-rows: 1
