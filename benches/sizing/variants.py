@@ -16,6 +16,7 @@ SCRATCH = ROOT / "build" / "sizing" / "variants"
 SCHEMATIC = 'schematic = "cells/*/{cell}.spice"'
 WIRE = re.compile(r"^\.param wire = \S+$", re.M)
 SWEEP = re.compile(r"^  let f = \S+ \+ run\*\S+$", re.M)
+COUNT = re.compile(r"^dowhile run < (\d+)$", re.M)
 MASTER = re.compile(r"\b(bl_[a-z0-9]+_[ab])\s*$")
 SUPPLIES = ("PHI", "PHIB", "VLH", "VLL", "VDD", "VSS")
 BOOST = {"a": "PHI", "b": "PHIB"}
@@ -135,7 +136,7 @@ def energy_figures(output, where="the energy run"):
     }
 
 
-def edited(deck, path, wire_ff, start_mhz, step_mhz):
+def edited(deck, path, wire_ff, start_mhz, step_mhz, steps=None):
     text = deck.read_text()
     if wire_ff is not None:
         if len(WIRE.findall(text)) != 1:
@@ -148,13 +149,23 @@ def edited(deck, path, wire_ff, start_mhz, step_mhz):
         start = (start_mhz if start_mhz is not None else chain.START_MHZ) * 1e6
         step = (step_mhz if step_mhz is not None else chain.STEP_MHZ) * 1e6
         text = SWEEP.sub(f"  let f = {start:g} + run*{step:g}", text)
+    if steps is not None:
+        counts = COUNT.findall(text)
+        if len(counts) != 1:
+            fail(f"{deck.relative_to(ROOT)} has no single line 'dowhile run < N', so --steps cannot set it")
+        # The test that tells a ceiling from a failing step counts the same steps, so it moves too.
+        ceiling = re.compile(rf"^( *)if run < {counts[0]}$", re.M)
+        if len(ceiling.findall(text)) != 1:
+            fail(f"{deck.relative_to(ROOT)} has no single line 'if run < {counts[0]}', so --steps cannot set it")
+        text = COUNT.sub(f"dowhile run < {steps}", text)
+        text = ceiling.sub(lambda match: f"{match.group(1)}if run < {steps}", text)
     files.replace(path, text)
     return text
 
 
 # CONFIGURATION
 
-def configuration(name, bench, corner, wire_ff=None, start_mhz=None, step_mhz=None):
+def configuration(name, bench, corner, wire_ff=None, start_mhz=None, step_mhz=None, steps=None):
     """The project's configuration under a name of its own, with the variant's schematics and the bench's deck."""
     if name not in names():
         fail(f"no variant '{name}' (variants: {', '.join(names())})")
@@ -176,21 +187,22 @@ def configuration(name, bench, corner, wire_ff=None, start_mhz=None, step_mhz=No
     tag = f"{name}.{bench}.{corner}" + ("" if wire_ff is None else f".{wire_ff:g}f")
     tag += "" if start_mhz is None else f".from{start_mhz:g}"
     tag += "" if step_mhz is None else f".by{step_mhz:g}"
+    tag += "" if steps is None else f".steps{steps}"
     path = SCRATCH / f"{tag}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
 
     # the deck to run
     if bench in GENERATED:
-        if start_mhz is not None or step_mhz is not None:
-            fail(f"bench '{bench}' runs at 250 MHz only, so it takes no --start or --step")
+        if start_mhz is not None or step_mhz is not None or steps is not None:
+            fail(f"bench '{bench}' runs at 250 MHz only, so it takes no --start, --step or --steps")
         try:
             deck = energy_deck(chain.WIRE_FF if wire_ff is None else wire_ff)
         except PairedrailError as error:
             fail(str(error))
         files.replace(path, deck)
     elif bench == "bias" and name != "final":
-        if wire_ff is not None or start_mhz is not None or step_mhz is not None:
-            fail("the bias bench takes no --wire, --start or --step")
+        if wire_ff is not None or start_mhz is not None or step_mhz is not None or steps is not None:
+            fail("the bias bench takes no --wire, --start, --step or --steps")
         # The variant's own masters only, so that variants of one function keep working.
         chosen = [read_master(path) for path in sorted(folder.glob("bl_*_[ab].spice"))]
         try:
@@ -202,7 +214,7 @@ def configuration(name, bench, corner, wire_ff=None, start_mhz=None, step_mhz=No
         source = SIZING_DECKS.get(bench) or benches[bench]
         if not source.is_file():
             fail(f"bench '{bench}' has no deck {source.relative_to(ROOT)}")
-        deck = edited(source, path, wire_ff, start_mhz, step_mhz)
+        deck = edited(source, path, wire_ff, start_mhz, step_mhz, steps)
 
     if name != "final":
         missing = sorted(master for master in masters_of(deck) if not (folder / f"{master}.spice").is_file())
@@ -235,12 +247,13 @@ def main():
     parser.add_argument("--wire", type=float, metavar="FF", help="wiring per rail and stage in fF (decks with .param wire)")
     parser.add_argument("--start", type=float, metavar="MHZ", help="first frequency of a chain deck's sweep")
     parser.add_argument("--step", type=float, metavar="MHZ", help="step of a chain deck's sweep")
+    parser.add_argument("--steps", type=int, metavar="N", help="number of frequencies of a chain deck's sweep")
     parser.add_argument("--extracted", action="store_true",
                         help="run on the netlists that signoff extracts from build/gds (NAME final only)")
     parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
                         help="passed to signoff sim, e.g. vlh=0.80 for an operating point away from the corner's")
     args = parser.parse_args()
-    for option in ("wire", "start", "step"):
+    for option in ("wire", "start", "step", "steps"):
         value = getattr(args, option)
         if value is not None and not value > 0:
             fail(f"--{option} must be positive, not {value:g}")
@@ -250,12 +263,14 @@ def main():
     for setting in args.at:
         if not AT.match(setting):
             fail(f"--at {setting} is not NAME=VALUE with one number")
-    tag, text = configuration(args.name, args.bench, args.corner, args.wire, args.start, args.step)
+    tag, text = configuration(args.name, args.bench, args.corner, args.wire, args.start, args.step, args.steps)
     tag += "".join(f".{setting.replace('=', '')}" for setting in args.at) + (".extracted" if args.extracted else "")
     text = re.sub(r'^name = "[^"]*"', f'name = "sizing-{tag}"', text, count=1)
     path = SCRATCH / f"{tag}.toml"
     files.replace(path, text)
-    log = ROOT / "build" / "signoff" / f"sizing-{tag}.sim.{args.bench}" / "spec" / args.bench / args.corner / "run.log"
+    # signoff names the run of an operating point after the corner and each --at setting
+    point = args.corner + "".join(f"_{setting.replace('=', '_')}" for setting in args.at)
+    log = ROOT / "build" / "signoff" / f"sizing-{tag}.sim.{args.bench}" / "spec" / args.bench / point / "run.log"
     log.unlink(missing_ok=True)
     command = ["signoff", "sim", str(path.relative_to(ROOT)), args.bench, "--corner", args.corner]
     if not args.extracted:
