@@ -561,23 +561,28 @@ The figures come from `.venv/bin/python benches/sizing/variants.py NAME --bench 
 Probes outside the class and the operating point
 ------------------------------------------------
 
-These ran in a scratch copy of the flip deck (four stages flipping through A0, judged the same way, bisected to about 6 MHz) in build/h2, which the repository does not keep, on b2 at ss with 4 fF. They show where the missing speed could come from, and none of them is in cells/.
+These probes show where the missing speed could come from, and none of them is in cells/. Each figure is the flip search of b2 or of a probe variant at ss with 4 fF, from `.venv/bin/python benches/sizing/flip_search.py NAME [--at vlh=0.8137 --at vll=0.2663]`. The search runs the flip deck (benches/sizing/flip_mux2.sp) at one frequency per run and bisects between 150 and 400 MHz on a 2 MHz grid (Stages outside the class, Variants). The two probe variants hold bl_mux2 only. benches/sizing/b2_probes.py writes them from b2's masters (`.venv/bin/python benches/sizing/b2_probes.py`), and tests/test_b2_probes.py holds the committed files to what it writes.
 
-.. list-table:: Scratch probes on b2, flip stress at ss with 4 fF (build/h2/fsearch.py)
+.. list-table:: Probes on b2, flip search at ss with 4 fF
    :header-rows: 1
 
    * - Probe
+     - NAME and options
      - Largest correct frequency (MHz)
    * - b2 as it is
-     - 230
-   * - two headers sharing one drain (drain area and perimeter of half a two-finger device)
-     - 241
-   * - Boost NMOS pair with no series device (a plain pair, several hundred nA of static current)
-     - 252
-   * - vlh 50 mV higher and vll 50 mV lower than the ss corner
-     - 315
+     - b2
+     - 232
+   * - two headers sharing one drain (each header's drain has the area and perimeter of half a two-finger device, 0.114 um2 and 0.98 um against 0.204 um2 and 1.88 um)
+     - b2_hdrain
+     - 242
+   * - Boost NMOS pair with no series device (b2's three copies of the pair with their sources on the complement clock)
+     - b2_bnplain
+     - 266
+   * - vlh 50 mV higher and vll 50 mV lower than the ss corner (0.8137 V and 0.2663 V)
+     - b2 --at vlh=0.8137 --at vll=0.2663
+     - 314
 
-The equaliser between X and X_N and a series device between the Boost pair's drain and the output were not tried.
+The wider Logic supply gives the most, 82 MHz. The plain Boost NMOS pair gives 34 MHz, but its Boost stage current is 538 nA at tt (`.venv/bin/python benches/sizing/variants.py b2_bnplain --bench bias --corner tt`), over five times the limit. A shared header drain gives 10 MHz, which layout could take (Open points). The equaliser between X and X_N and a series device between the Boost pair's drains and the output were tried later on the shared-bank stage (Stages outside the class, Ideas that did not help), and the equaliser also on b2 (o_b2eqc).
 
 The first bl_buf
 ----------------
@@ -761,25 +766,25 @@ bl_nand2 of o_fam12 is correct to 400 MHz and bl_buf to 525 MHz at ss with 4 fF,
 Why the shared banks are faster
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In b2 each chain has its own header next to the rail, and only the three chains of the selected term conduct, so a flipping rail is fed through three headers whose sources sit on the chains' internal nodes, below vlh. The header's gate must fall a body-affected threshold below that lower node before it conducts. Moving the header to VLH alone does not help (o_hvlh, 226 MHz on the scratch flip search against 232 MHz for b2). Sharing it does: with six headers shared by the six chains (o_shh6) the flip search gives 259 MHz, and with twelve 295 MHz, because the headers of the idle term now feed the active one and every header's source is held at vlh.
+In b2 each chain has its own header next to the rail, and only the three chains of the selected term conduct, so a flipping rail is fed through three headers whose sources sit on the chains' internal nodes, below vlh. The header's gate must fall a body-affected threshold below that lower node before it conducts. Moving the header to VLH alone does not help (o_hvlh, 226 MHz on the flip search against 232 MHz for b2). Sharing it does: with six headers shared by the six chains (o_shh6) the flip search gives 260 MHz, and with twelve 294 MHz, because the headers of the idle term now feed the active one and every header's source is held at vlh.
 
-The waveforms show the change. In o_shh16p2sf8 at 300 MHz and ss, H of the rising rail stays between 0.755 V and 0.79 V (vlh is 0.764 V) while the rail rises from 0.23 V to 0.72 V in a quarter of a period, and the rails cross at about the same point of the window as in b2 at 225 MHz. The data device, which still waits for its input to be boosted near the window's centre, now sees a stiff supply instead of a header in series. Once the headers no longer limit, two PMOS chains per term are as fast as three and one chain is slower (o_shh12p2 297 MHz, o_shh12 295 MHz, o_shh12p1 265 MHz), and the footer bank adds 30 to 40 MHz (o_shh12p2sf6 334 MHz against o_shh12p2 297 MHz).
+The data device, which still waits for its input to be boosted near the window's centre, now has the bank behind it instead of a header in series. Once the headers no longer limit, two PMOS chains per term are as fast as three and one chain is slower (o_shh12p2 296 MHz, o_shh12 294 MHz, o_shh12p1 266 MHz). A footer bank adds 30 MHz to o_shh12p2 with four footers and 38 MHz with six (326 MHz and 334 MHz against 296 MHz), and less with three PMOS chains per term (o_shh12sf4 310 MHz against o_shh12 294 MHz, o_shh6sf4 272 MHz against o_shh6 260 MHz).
 
-The shared nodes have a cost. During the Boost phase H and F are joined to the rail through whatever chain conducts, so the Boost stage charges H up to about 1.0 V with the high rail, and the chains with it. Extra capacitance on H and F therefore slows the stage. A MOS capacitor of 0.50 x 1.00 um on H and 0.60 x 1.00 um on F (o_res12c1) took 18 MHz off the flip search, and 2.00 um long ones (o_res12c2) took 33 MHz, so the banks help by their conductance and not as a charge reservoir. The energy rises by about 1.9 fJ per stage and cycle, which we have not split between this charge and the larger clock load. The wiring of H and F after extraction is expected to cost speed in the same way as these capacitors.
+The shared nodes have a cost. During the Boost phase H and F are joined to the rail through whatever chain conducts, so the Boost stage charges H with the high rail, and the chains with it. Extra capacitance on H and F therefore slows the stage. A MOS capacitor of 0.50 x 1.00 um on H and 0.60 x 1.00 um on F (o_res12c1) took 18 MHz off the flip search, and 2.00 um long ones (o_res12c2) took 34 MHz, so the banks help by their conductance and not as a charge reservoir. The energy rises by about 1.9 fJ per stage and cycle, which we have not split between this charge and the larger clock load. The wiring of H and F after extraction is expected to cost speed in the same way as these capacitors.
 
 Ideas that did not help
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-- Idea 1, complementary clocked devices. An NMOS on C beside each header (o_hn, o_hn30) makes the stage much slower (162 to 164 MHz). The NMOS joins the rail to its chain's internal node whenever C is a threshold above the rail, and these nodes are charged above vlh in the Boost phase. In a flip the old high rail therefore starts the Logic window near 0.8 V instead of following B down towards 0.6 V, the two rails meet near 0.6 V and stall, and the Boost stage starts with no difference. The pull-up's data PMOS, not the header, limited b2 in any case. A PMOS on B beside each footer (o_fp) costs 16 MHz. Whole complementary chains are slower too: an NMOS pull-up chain per term (o_nup, o_nup25, o_nup2, 180 to 205 MHz) can lift the rail only to a threshold below its gate and adds its drains to the rail and its gates to the inputs, and a PMOS pull-down chain per term (o_pdn) costs 18 MHz.
-- Idea 2, other orders of the chain. With a header of its own per chain, moving the header to VLH (o_hvlh) or the data device to VLH (o_dsel) makes the stage 6 to 8 MHz slower. With shared banks, the data device next to the rail is faster than next to the bank (o_shh6ds 248 MHz against o_shh6 259 MHz, o_shh12p2sf6ds 322 MHz against 334 MHz).
+- Idea 1, complementary clocked devices. An NMOS on C beside each header (o_hn, o_hn30) makes the stage much slower (162 to 164 MHz). The NMOS joins the rail to its chain's internal node whenever C is a threshold above the rail, and these nodes are charged above vlh in the Boost phase. In a flip the old high rail is therefore held up at the start of the Logic window instead of following B down, so the two rails meet late and the Boost stage starts with little difference. The pull-up's data PMOS, not the header, limited b2 in any case. A PMOS on B beside each footer (o_fp) costs 14 MHz. Whole complementary chains are slower too: an NMOS pull-up chain per term (o_nup, o_nup25, o_nup2, 178 to 206 MHz) can lift the rail only to a threshold below its gate and adds its drains to the rail and its gates to the inputs, and a PMOS pull-down chain per term (o_pdn) costs 16 MHz.
+- Idea 2, other orders of the chain. With a header of its own per chain, moving the header to VLH (o_hvlh) or the data device to VLH (o_dsel) makes the stage 6 MHz slower (226 MHz against 232 MHz). With shared banks, the data device next to the rail is faster than next to the bank (o_shh6ds 248 MHz against o_shh6 260 MHz, o_shh12p2sf6ds 322 MHz against 334 MHz).
 - Sharing one header bank and one footer bank between both rails (o_sr12p2sf6, o_sr6p2sf3) works, because only one rail's chains conduct in a settled state, and it needs fewer devices. With twelve headers and six footers for both rails it gives 310 MHz, against 334 MHz for the same banks on each rail.
-- Idea 3, an equaliser. With sinusoidal clocks B + C = VDD, so two series NMOS on B and C are both on only near the clocks' crossing, and only while one rail is low. That pair (o_eqpair, 0.50 / 0.13) takes 30 MHz off the new stage. A single NMOS on C between the rails (o_eqc 0.15 / 1.00, o_eqc05 0.15 / 0.50, o_eqc20 0.15 / 2.00) is faster, 347 to 382 MHz on the new stage and 254 MHz on b2 (o_b2eqc), because it pulls both rails towards the middle from the start of the Logic window. It also conducts between the rails through the whole Logic phase. In a held Logic phase at tt the 0.15 / 1.00 device draws 5.2 uA from vlh per bl_mux2 master (against 91 nA without it), the fight of the pseudo-NMOS variant (design review, second round, R20), so we take it no further.
+- Idea 3, an equaliser. With sinusoidal clocks B + C = VDD, so two series NMOS on B and C are both on only near the clocks' crossing, and only while one rail is low. That pair (o_eqpair, 0.50 / 0.13) takes 30 MHz off the new stage. A single NMOS on C between the rails (o_eqc 0.15 / 1.00, o_eqc05 0.15 / 0.50, o_eqc20 0.15 / 2.00) is faster, 348 to 382 MHz on the new stage and 254 MHz on b2 (o_b2eqc), because it pulls both rails towards the middle from the start of the Logic window. It also conducts between the rails through the whole Logic phase. In a held Logic phase at tt the 0.15 / 1.00 device draws 5.2 uA from vlh per bl_mux2 master (against 91 nA without it), the fight of the pseudo-NMOS variant (design review, second round, R20), so we take it no further.
 - Idea 4, a series device between the Boost pair's drains and the rail. A transmission gate (NMOS 0.50 / 0.13 on B, PMOS 0.60 / 0.13 on C, o_bser) takes the flip search from 334 MHz to 226 MHz. The pair reaches the rail only once B and C are a threshold past the rail's level, so the Boost stage starts late and the next stage's input is boosted later still.
 
 Variants
 ~~~~~~~~
 
-Every variant is a folder benches/sizing/variants/NAME with all six masters. Those whose name does not start with o_fam hold b2's bl_buf and bl_nand2 and a bl_mux2 of their own. The speed figure in the next table comes from a scratch search on the flip deck (build/stage/flip.py, which the repository does not keep): the deck of benches/sizing/flip_mux2.sp at ss with 4 fF, judged the same way, run at one frequency at a time and bisected between 150 and 400 MHz to about 2 MHz with `../../.venv/bin/python flip.py search NAME` in build/stage. It gives 232 MHz for b2, where the runner's 12.5 MHz sweep gives 225 MHz, and 334 MHz for o_shh12p2sf6 against the runner's 325 MHz. Unless a row says otherwise, header and footer banks have the widths and lengths of b2's headers (0.60 / 0.13 um) and footers (0.50 / 0.30 um), and the data chains those of b2.
+Every variant is a folder benches/sizing/variants/NAME with all six masters. Those whose name does not start with o_fam hold b2's bl_buf and bl_nand2 and a bl_mux2 of their own. The speed figure in the next table is the flip search of `.venv/bin/python benches/sizing/flip_search.py NAME`. It runs the flip deck (benches/sizing/flip_mux2.sp) at ss with 4 fF through the runner at one frequency per run, as `.venv/bin/python benches/sizing/variants.py NAME --bench flip_mux2 --corner ss --start MHZ --steps 1`, where --steps sets the number of frequencies of the deck's sweep. A run that passes prints flip_ceiling_mhz and one that fails prints flip_fmax_mhz = 0. The search bisects between 150 and 400 MHz on a 2 MHz grid and prints the largest frequency that passes (flip_search_mhz) and the next one, which fails. It stops with an error, and gives no figure, when a run prints neither verdict, when 150 MHz fails or when 400 MHz passes. The bisection assumes that every frequency below the first failing one passes, as the runner's sweep does. --corner, --wire and --at go to the runner, and --low and --high move the bounds. The search gives 232 MHz for b2, where the runner's 12.5 MHz sweep gives 225 MHz, and 334 MHz for o_shh12p2sf6 against the runner's 325 MHz. Unless a row says otherwise, header and footer banks have the widths and lengths of b2's headers (0.60 / 0.13 um) and footers (0.50 / 0.30 um), and the data chains those of b2.
 
 .. list-table:: Variants of bl_mux2 outside the class, flip search at ss with 4 fF
    :header-rows: 1
@@ -798,46 +803,46 @@ Every variant is a folder benches/sizing/variants/NAME with all six masters. Tho
      - 162
    * - o_fp
      - b2: PMOS 0.60 / 0.13 on B beside each footer
-     - 216
+     - 218
    * - o_hnfp
      - b2: both of the above
      - 164
    * - o_nup
      - b2: one NMOS pull-up chain per term (complement gates, NMOS on C next to the rail), 0.50 / 0.13
-     - 203
+     - 204
    * - o_nup25
      - o_nup at L = 0.25
-     - 205
+     - 206
    * - o_nup2
      - o_nup with two chains per term
-     - 179
+     - 178
    * - o_pdn
      - b2: one PMOS pull-down chain per term (complement gates, PMOS on B next to the rail), 0.60 / 0.13
-     - 214
+     - 216
    * - o_hvlh
      - b2: each chain's header next to VLH
      - 226
    * - o_dsel
      - b2: data device next to VLH, select in the middle
-     - 224
+     - 226
    * - o_shh3
      - b2's chains from a bank of 3 headers at VLH per rail, data next to the rail, footers as b2
      - 226
    * - o_shh6
      - the same with 6 headers
-     - 259
+     - 260
    * - o_shh6ds
      - o_shh6 with the data device next to the bank
      - 248
    * - o_shh9
      - 9 headers
-     - 279
+     - 280
    * - o_shh12
      - 12 headers
-     - 295
+     - 294
    * - o_shh6p2
      - 6 headers, two PMOS chains per term
-     - 263
+     - 264
    * - o_shh6p4
      - 6 headers, four PMOS chains per term
      - 244
@@ -846,10 +851,10 @@ Every variant is a folder benches/sizing/variants/NAME with all six masters. Tho
      - 246
    * - o_shh12p1
      - 12 headers, one chain
-     - 265
+     - 266
    * - o_shh12p2
      - 12 headers, two chains
-     - 297
+     - 296
    * - o_shh16p2
      - 16 headers, two chains
      - 310
@@ -858,10 +863,10 @@ Every variant is a folder benches/sizing/variants/NAME with all six masters. Tho
      - 318
    * - o_shh6sf2
      - o_shh6 with a bank of 2 footers at VLL per rail
-     - 261
+     - 262
    * - o_shh6sf4
      - o_shh6 with 4 footers
-     - 271
+     - 272
    * - o_shh12sf4
      - o_shh12 with 4 footers
      - 310
@@ -879,13 +884,13 @@ Every variant is a folder benches/sizing/variants/NAME with all six masters. Tho
      - 322
    * - o_shh16p2sf8
      - 16 headers, two chains, 8 footers
-     - 361
+     - 360
    * - o_shh20p2sf10
      - 20 headers, two chains, 10 footers
-     - 377
+     - 376
    * - o_shh20p2sf10l13
      - o_shh20p2sf10 with the Logic NMOS select and data at L = 0.13
-     - 367
+     - 366
    * - o_shh20p2sf10n2
      - o_shh20p2sf10 with two NMOS chains per term
      - 314
@@ -894,13 +899,13 @@ Every variant is a folder benches/sizing/variants/NAME with all six masters. Tho
      - 324
    * - o_shh20p3sf10
      - o_shh20p2sf10 with three PMOS chains per term
-     - 361
+     - 360
    * - o_shh24p2sf12
      - 24 headers, two chains, 12 footers
-     - 367
+     - 366
    * - o_sr6p2sf3
      - one bank of 6 headers and one of 3 footers shared by both rails, two chains
-     - 271
+     - 270
    * - o_sr12p2sf6
      - the same with 12 headers and 6 footers
      - 310
@@ -915,13 +920,13 @@ Every variant is a folder benches/sizing/variants/NAME with all six masters. Tho
      - 304
    * - o_eqc
      - o_shh12p2sf6 with NMOS 0.15 / 1.00 on C between X and X_N (static path, reference only)
-     - 367
+     - 368
    * - o_eqc05
      - the same at L = 0.50 (reference only)
      - 382
    * - o_eqc20
      - the same at L = 2.00 (reference only)
-     - 347
+     - 348
    * - o_b2eqc
      - b2 with NMOS 0.15 / 1.00 on C between X and X_N (reference only)
      - 254
@@ -932,7 +937,7 @@ Every variant is a folder benches/sizing/variants/NAME with all six masters. Tho
      - o_shh12p2sf6's bl_mux2, and bl_nand2 and bl_buf in the same style
      - the same bl_mux2 as o_shh12p2sf6
 
-The held Logic phase current of the equaliser variants comes from a scratch operating point of both bl_mux2 masters in every data state at tt (`.venv/bin/python build/stage/logic_current.py NAME`, the bias bench's instances with the current out of VLH printed): 5224 nA for o_eqc, 90.6 nA for o_shh12p2sf6 and 90.7 nA for b2, the worst state of each.
+The held Logic phase current of the equaliser variants comes from `.venv/bin/python benches/sizing/logic_current.py NAME`. It runs the bias bench's instances of the variant's two bl_mux2 masters in every data state at tt, with PHI and PHIB held as the bias bench holds them, through the runner's configuration, and prints the current out of VLH in the worst state of each master and of both (logic_na). logic_na is 5224 nA for o_eqc, 90.6 nA for o_shh12p2sf6 and 90.7 nA for b2.
 
 What the generator would need
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -949,9 +954,9 @@ What was not run
 
 - bl_nand2 and bl_buf exist in the new stage only in o_fam12, and no variant of their bank sizes was tried. The chain_nand2 and chain_buf figures at ss with 4 fF are their only figures. Their 2 fF chains, their tt chains and the load benches were not run.
 - energy_mux2 was not run on o_fam12, whose bl_mux2 files are those of o_shh12p2sf6.
-- chain_mux2 at tt and flip_mux2 through the runner were run on o_shh12p2sf6 only. o_shh16p2sf8 has only the figures of the table above.
+- chain_mux2 at tt and the runner's flip_mux2 sweep were run on o_shh12p2sf6 only. o_shh16p2sf8 has only the figures of the table above.
 - The load_mux2 and shmoo benches, skew and every figure after extraction were not run on any of these variants.
-- The variants of the table other than those of the runner tables ran only on the scratch flip search.
+- The variants of the table other than those of the runner tables ran only on the flip search.
 
 Open points
 -----------
