@@ -188,9 +188,9 @@ The chain figures at tt come from `--bench chain_mux2 --corner tt --wire 2` (or 
 What limits the frequency
 -------------------------
 
-The binding case is a stage whose output must flip because its chained input (A0) changed. The previous stage boosts on this stage's complement clock, so its output becomes a full-rail level only while this stage's own clock falls through its Logic window, and reaches it at the window's centre. Until then the input sits near vlh and vll, where a Logic device has about its threshold between gate and source and passes little current. The Logic PMOS is the slow side. Its source is at vlh, its well at VDD, so body effect raises its threshold to about 0.50 V against a gate drive of at most vlh (0.76 V at ss), and every pull-up chain of bl_mux2 holds three such devices in series. The header's gate follows the clock, which at ss falls below the header's source by one body-affected threshold only for about a third of the period.
+The binding case is a stage whose output must flip because its chained input (A0) changed. The previous stage boosts on this stage's complement clock, so its output becomes a full-rail level only while this stage's own clock falls through its Logic window, and reaches it at the window's centre. Until then the input sits near vlh and vll, where a Logic device has about its threshold between gate and source and passes little current. The Logic PMOS is the slow side. Its source is at vlh, its well at VDD, so body effect raises its threshold to about 0.50 V (0.4987 V at ss with Vsb = vll, from `pairedrail vth --corner ss`) against a gate drive of at most vlh (0.7637 V at ss, template.yaml), and every pull-up chain of bl_mux2 holds three such devices in series. The header's gate follows the clock, which at ss falls below the header's source by one body-affected threshold only for about a third of the period.
 
-The stage also starts each Logic window at the levels that its Boost stage leaves behind, not at vlh and vll. As the clocks return, the plain PMOS pair lets the high rail follow B down until the pair turns off near vlh. The NMOS side's series device turns off as B falls to about C plus a threshold, and the low rail, which lags C, is left about 0.1 V below vll at ss. A flip therefore has to move both rails past each other, about 0.3 V each, in the part of the window in which the input is already boosted, and then leave enough difference for the Boost stage to start at vlh. When the difference is small the Boost pair starts late, so the output reaches the next stage later still, and the delay grows along the chain.
+The stage also starts each Logic window at the levels that its Boost stage leaves behind, not at vlh and vll. As the clocks return, the plain PMOS pair lets the high rail follow B down until the pair turns off near vlh. The NMOS side's series device turns off as B falls to about C plus a threshold, and the low rail, which lags C, is left below vll. A flip therefore has to move both rails past each other in the part of the window in which the input is already boosted, and then leave enough difference for the Boost stage to start at vlh. When the difference is small the Boost pair starts late, so the output reaches the next stage later still, and the delay grows along the chain.
 
 Sizing moves this only a little. A wider Logic network passes more current, but its gates load the previous stage's rails and its drains its own, and every term's headers load the rail even when the select has turned that term off. A stronger Boost stage starts sooner but loads the rails as well. The study below found the speed flat within about 10 MHz around three PMOS chains of 0.60 um per term, and slower for both more and fewer chains, for every wider Boost variant, and for more Logic NMOS.
 
