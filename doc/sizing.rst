@@ -561,7 +561,7 @@ The figures come from `.venv/bin/python benches/sizing/variants.py NAME --bench 
 Probes outside the class and the operating point
 ------------------------------------------------
 
-These probes show where the missing speed could come from, and none of them is in cells/. Each figure is the flip search of b2 or of a probe variant at ss with 4 fF, from `.venv/bin/python benches/sizing/flip_search.py NAME [--at vlh=0.8137 --at vll=0.2663]`. The search runs the flip deck (benches/sizing/flip_mux2.sp) at one frequency per run and bisects between 150 and 400 MHz on a 2 MHz grid (Stages outside the class, Variants). The two probe variants hold bl_mux2 only. benches/sizing/b2_probes.py writes them from b2's masters (`.venv/bin/python benches/sizing/b2_probes.py`), and tests/test_b2_probes.py holds the committed files to what it writes.
+These probes show where the missing speed could come from, and none of them is in cells/. Each figure is the flip search of b2 or of a probe variant at ss with 4 fF, from `.venv/bin/python benches/sizing/flip_search.py NAME [--at vlh=0.8137 --at vll=0.2663]`. The search runs the flip deck (benches/sizing/flip_mux2.sp) at one frequency per run and bisects between 150 and 400 MHz on a 2 MHz grid (Stages outside the class, Variants). The two probe variants hold bl_mux2 only. Each is b2 with one change in the table of benches/sizing/write_variants.py, which writes them like every other variant (`.venv/bin/python benches/sizing/write_variants.py b2_hdrain b2_bnplain`), and its `--check` holds the committed files to what it writes.
 
 .. list-table:: Probes on b2, flip search at ss with 4 fF
    :header-rows: 1

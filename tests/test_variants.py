@@ -78,6 +78,20 @@ def test_terms_follow_the_definitions():
                 assert (up, down) == ((True, False) if function.evaluate(rail, values) else (False, True)), (name, rail, bits)
 
 
+def test_shared_header_drain_changes_the_headers_only():
+    writer = load_writer()
+    diffusion = "as=0.204p ad=0.114p ps=1.88u pd=0.98u"
+    assert writer.shared_drain((600, 130)) == diffusion
+    base = writer.variant_files("b2")
+    for path, text in writer.variant_files("b2_hdrain").items():
+        lines, plain = text.splitlines(), base[path.parent.parent / "b2" / path.name].splitlines()
+        headers = [k for k, line in enumerate(plain) if line.startswith("XP") and line.split()[2] in ("PHI", "PHIB")
+                   and line.split()[1] in ("X", "X_N")]
+        assert len(headers) == 12
+        assert [k for k, line in enumerate(lines) if line.endswith(diffusion)] == headers
+        assert [line.removesuffix(f" {diffusion}") for line in lines[2:]] == plain[2:]
+
+
 @pytest.mark.parametrize("change, message", [
     ({"p_order": "13"}, "p_order '13' is not 12 or 21"),
     ({"form": "nosuch"}, "no stage form 'nosuch'"),
@@ -90,6 +104,8 @@ def test_terms_follow_the_definitions():
     ({"bl_mux2": {"form": "banks", "headers": 6, "header_nmos": (500, 130)}}, "needs chains with their own"),
     ({"bl_mux2": {"form": "banks", "headers": 6, "shared_banks": True}}, "need a header bank and a footer bank"),
     ({"base": "nosuch"}, "its base nosuch is no variant"),
+    ({"bl_mux2": {"form": "banks", "shared_header_drain": True}}, "only the class form draws shared_header_drain"),
+    ({"shared_header_drain": "yes"}, "shared_header_drain 'yes' is neither True nor False"),
 ])
 def test_table_entries_the_writers_cannot_draw_fail(monkeypatch, change, message):
     writer = load_writer()

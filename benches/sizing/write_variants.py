@@ -16,6 +16,8 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 BULK = {PMOS: "VDD", NMOS: "VSS"}
 COPIES = string.ascii_uppercase
 FAMILY = ("bl_buf", "bl_nand2", "bl_mux2")
+END_UM = 0.34  # the kit's diffusion length in sg13_lv_pmos at an end contact
+SHARED_UM = 0.38  # and at a contact shared by two fingers
 
 TITLES = {
     "bl_buf": "Boost Logic buffer",
@@ -76,6 +78,7 @@ class Stage:
     boost_gate: tuple = None  # (NMOS on the boost clock, PMOS on the complement clock) from the pair's drains to the rail
     boost_p_stack: int = 1  # devices in series per Boost PMOS (first form)
     boost_n_stack: int = 1
+    shared_header_drain: bool = False  # each header's drain that of half a two-finger device
 
 
 # VARIANTS
@@ -157,6 +160,9 @@ VARIANTS = {
     "b2_buf_p2": {"base": "b2", "functions": ("bl_buf",), "p_chains": 2},
     "b2_buf_p2n2": {"base": "b2", "functions": ("bl_buf",), "p_chains": 2, "n_chains": 2},
     "b2_buf_p3": {"base": "b2", "functions": ("bl_buf",), "p_chains": 3},
+    # probes on b2's bl_mux2
+    "b2_hdrain": {"base": "b2", "functions": ("bl_mux2",), "shared_header_drain": True},
+    "b2_bnplain": {"base": "b2", "functions": ("bl_mux2",), "boost_n_series": None},
     # the first bl_buf
     "first_guess": {
         "functions": ("bl_buf",), "form": "first", "title": "first sizes of the plain Boost pair",
@@ -284,6 +290,10 @@ def check(stage):
         problems.append("shared banks and bank capacitors need a header bank and a footer bank")
     if (stage.header_nmos and stage.headers) or (stage.footer_pmos and stage.footers):
         problems.append("a device beside each header or footer needs chains with their own")
+    if not isinstance(stage.shared_header_drain, bool):
+        problems.append(f"shared_header_drain {stage.shared_header_drain!r} is neither True nor False")
+    elif stage.shared_header_drain and stage.form != "class":
+        problems.append("only the class form draws shared_header_drain")
     if stage.equaliser and stage.equaliser[0] not in ("single", "pair"):
         problems.append(f"equaliser '{stage.equaliser[0]}' is neither single nor pair")
     if problems:
@@ -300,6 +310,12 @@ def dimensions(w_l):
     return f"w={w / 1000:.2f}u l={l / 1000:.2f}u"
 
 
+def shared_drain(w_l):
+    """The source of a one-finger device and the drain of half a two-finger one."""
+    w = w_l[0] / 1000
+    return f"as={w * END_UM:.4g}p ad={w * SHARED_UM / 2:.4g}p ps={2 * (w + END_UM):.4g}u pd={w + SHARED_UM:.4g}u"
+
+
 class Netlist:
     def __init__(self):
         self.lines = []
@@ -308,12 +324,13 @@ class Netlist:
     def comment(self, text):
         self.lines.append(f"* {text}")
 
-    def add(self, model, d, g, s, w_l, number=None):
+    def add(self, model, d, g, s, w_l, number=None, diffusion=None):
         if number is None:
             self.count[model] += 1
             number = self.count[model]
         letter = "P" if model == PMOS else "N"
-        self.lines.append(f"X{letter}{number} {d} {g} {s} {BULK[model]} {model} {dimensions(w_l)} ng=1 m=1")
+        line = f"X{letter}{number} {d} {g} {s} {BULK[model]} {model} {dimensions(w_l)} ng=1 m=1"
+        self.lines.append(f"{line} {diffusion}" if diffusion else line)
 
     def run(self, model, ends, devices):
         """A chain from ends[0] to ends[-1], each device's source on the end before it."""
@@ -334,13 +351,16 @@ def chain(term, order, data, clock=None, clock_at="rail"):
 # chains from the rail, and internal nodes are named after the rail, the term, the copy and the place.
 
 def write_class(net, function, stage, boost, complement):
+    diffusion = shared_drain(stage.header) if stage.shared_header_drain else None
     for rail in function.outputs:
         net.comment(f"LOGIC STAGE, {rail} RAIL")
         terms = TERMS[function.name][rail]
         for t, term in enumerate(terms["up"], 1):
             for copy in COPIES[:stage.p_chains]:
-                devices = chain(term, stage.p_order, stage.p_data, (boost, stage.header))
-                net.run(PMOS, ["VLH", *(f"{rail}U{t}{copy}{k}" for k in range(1, len(devices))), rail], devices)
+                devices = chain(term, stage.p_order, stage.p_data)
+                ends = ["VLH", *(f"{rail}U{t}{copy}{k}" for k in range(1, len(devices) + 1))]
+                net.run(PMOS, ends, devices)
+                net.add(PMOS, rail, boost, ends[-1], stage.header, diffusion=diffusion)
         for t, term in enumerate(terms["down"], 1):
             for copy in COPIES[:stage.n_chains]:
                 devices = chain(term, stage.n_order, stage.n_data, (complement, stage.footer))[::-1]

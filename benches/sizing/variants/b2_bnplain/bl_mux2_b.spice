@@ -1,5 +1,5 @@
 * bl_mux2_b: Boost Logic two-input multiplexer, boosts on PHIB
-* Written by benches/sizing/b2_probes.py (.venv/bin/python benches/sizing/b2_probes.py) from b2, with the Boost NMOS on the complement clock and no series device; do not edit.
+* Written by benches/sizing/write_variants.py (.venv/bin/python benches/sizing/write_variants.py b2_bnplain); do not edit.
 .subckt bl_mux2_b A0 A0_N A1 A1_N S S_N X X_N PHI PHIB VLH VLL VDD VSS
 * LOGIC STAGE, X RAIL
 XP1 XU1A1 S_N VLH VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
