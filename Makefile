@@ -51,6 +51,8 @@ build: venv
 	$(PAIREDRAIL) vth --corner tt --corner ss --template build/template.yaml
 	$(PAIREDRAIL) benches --out-dir build/benches --cells $(CELLS)
 	$(PAIREDRAIL) layout $(CELLS) --gds-dir build/gds --lef-dir build/lef
+	rm -rf build/variants && mkdir -p build/variants
+	$(PYTHON) benches/sizing/write_variants.py --folder build/variants
 
 check: venv
 	@start=$$(date +%s); status=0; $(VENV)/bin/pytest -q || status=$$?; \

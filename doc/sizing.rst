@@ -219,7 +219,7 @@ Benches
 Variants
 --------
 
-Every variant is a folder benches/sizing/variants/NAME with its masters' schematics. The variants of this section hold bl_mux2 only, except r19, p3w60 and b2, which hold all six masters. The b2_buf variants and those of the first bl_buf hold bl_buf only, and the stages outside the class hold all six. benches/sizing/write_variants.py writes every folder's schematics from a table that gives each variant's base and what it changes, with `.venv/bin/python benches/sizing/write_variants.py [NAME ...]` (every variant when no NAME is given), and its `--check` writes nothing and lists each file that differs from what it would write. Each row names the variant it changes. The first figure comes from `.venv/bin/python benches/sizing/variants.py NAME --bench chain_mux2 --corner ss --wire 4`, which stops at the first wrong frequency, so it is the figure at 250 MHz. The second comes from `.venv/bin/python benches/sizing/variants.py NAME --bench flip_mux2 --corner ss`. The flip deck judges only flips through the chained input, the case that fails first in chain_mux2, and its largest frequency runs about 25 MHz above that of chain_mux2 (b2: 225 MHz against 200 MHz, r19: 187.5 MHz against 175 MHz). The static current comes from `--bench bias --corner tt` over the variant's bl_mux2 masters. Variants over 100 nA (a Boost PMOS pair at L = 0.13 um or wider, a plain Boost NMOS pair) are references for speed only.
+Every variant is a folder benches/sizing/variants/NAME with its masters' schematics. The variants of this section hold bl_mux2 only, except r19, p3w60 and b2, which hold all six masters. The b2_buf variants and those of the first bl_buf hold bl_buf only, and the stages outside the class hold all six. benches/sizing/write_variants.py writes every folder's schematics from a table that gives each variant's base and what it changes, with `.venv/bin/python benches/sizing/write_variants.py [NAME ...]` (every variant when no NAME is given), and its `--check` writes nothing and lists each file that differs from what it would write. `make build` writes every folder into build/variants, and signoff's rebuilt check compares them with the committed ones. Each row names the variant it changes. The first figure comes from `.venv/bin/python benches/sizing/variants.py NAME --bench chain_mux2 --corner ss --wire 4`, which stops at the first wrong frequency, so it is the figure at 250 MHz. The second comes from `.venv/bin/python benches/sizing/variants.py NAME --bench flip_mux2 --corner ss`. The flip deck judges only flips through the chained input, the case that fails first in chain_mux2, and its largest frequency runs about 25 MHz above that of chain_mux2 (b2: 225 MHz against 200 MHz, r19: 187.5 MHz against 175 MHz). The static current comes from `--bench bias --corner tt` over the variant's bl_mux2 masters. Variants over 100 nA (a Boost PMOS pair at L = 0.13 um or wider, a plain Boost NMOS pair) are references for speed only.
 
 .. list-table:: Variants of the bl_mux2 stage at ss with 4 fF per rail, on the schematic
    :header-rows: 1
@@ -561,7 +561,7 @@ The figures come from `.venv/bin/python benches/sizing/variants.py NAME --bench 
 Probes outside the class and the operating point
 ------------------------------------------------
 
-These probes show where the missing speed could come from, and none of them is in cells/. Each figure is the flip search of b2 or of a probe variant at ss with 4 fF, from `.venv/bin/python benches/sizing/flip_search.py NAME [--at vlh=0.8137 --at vll=0.2663]`. The search runs the flip deck (benches/sizing/flip_mux2.sp) at one frequency per run and bisects between 150 and 400 MHz on a 2 MHz grid (Stages outside the class, Variants). The two probe variants hold bl_mux2 only. Each is b2 with one change in the table of benches/sizing/write_variants.py, which writes them like every other variant (`.venv/bin/python benches/sizing/write_variants.py b2_hdrain b2_bnplain`), and its `--check` holds the committed files to what it writes.
+These probes show where the missing speed could come from, and none of them is in cells/. Each figure is the flip search of b2 or of a probe variant at ss with 4 fF, from `.venv/bin/python benches/sizing/flip_search.py NAME [--at vlh=0.8137 --at vll=0.2663]`. The search runs the flip deck (benches/sizing/flip_mux2.sp) at one frequency per run and bisects between 150 and 400 MHz on a 2 MHz grid (Stages outside the class, Variants). The two probe variants hold bl_mux2 only. Each is b2 with one change in the table of benches/sizing/write_variants.py, which writes them like every other variant (`.venv/bin/python benches/sizing/write_variants.py b2_hdrain b2_bnplain`).
 
 .. list-table:: Probes on b2, flip search at ss with 4 fF
    :header-rows: 1

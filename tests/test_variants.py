@@ -1,6 +1,5 @@
 import importlib.util
 import itertools
-import shutil
 import subprocess
 import sys
 
@@ -10,7 +9,6 @@ from pairedrail import cells, kit
 from pairedrail.errors import PairedrailError
 
 SCRIPT = kit.ROOT / "benches" / "sizing" / "write_variants.py"
-FOLDER = kit.ROOT / "benches" / "sizing" / "variants"
 
 
 def load_writer():
@@ -24,14 +22,10 @@ def write_variants(*arguments):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
 
 
-def test_committed_variants_are_as_written():
-    result = write_variants("--check")
-    assert result.returncode == 0, result.stdout
-
-
 def test_check_lists_an_altered_device_and_a_missing_file(tmp_path):
     copy = tmp_path.resolve() / "variants"
-    shutil.copytree(FOLDER, copy)
+    copy.mkdir()
+    assert write_variants("--folder", copy).returncode == 0
     altered = copy / "o_shh6" / "bl_mux2_b.spice"
     lines = altered.read_text().splitlines(keepends=True)
     number = next(k for k, line in enumerate(lines) if line.startswith("XP7 "))
@@ -54,13 +48,12 @@ def test_unknown_variant_writes_nothing(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_writer_makes_the_committed_files(tmp_path):
+# signoff's rebuilt check compares the committed folders with those that make build writes
+def test_writer_writes_each_master_once_and_then_nothing(tmp_path):
     result = write_variants("r19", "--folder", tmp_path)
     assert result.returncode == 0, result.stderr
-    committed = sorted(path.name for path in (FOLDER / "r19").iterdir())
-    assert sorted(path.name for path in (tmp_path / "r19").iterdir()) == committed
-    for name in committed:
-        assert (tmp_path / "r19" / name).read_text() == (FOLDER / "r19" / name).read_text()
+    written = sorted(path.name for path in (tmp_path / "r19").iterdir())
+    assert written == [f"{master}_{phase}.spice" for master in ("bl_buf", "bl_mux2", "bl_nand2") for phase in "ab"]
     assert "wrote 0 of 6 files" in write_variants("r19", "--folder", tmp_path).stdout
 
 

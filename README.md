@@ -7,7 +7,7 @@ pairedrail is a library of Boost Logic cells for IHP SG13G2. Each boost cell is 
 Two commands, from a clone of this repository:
 
 ```
-make build    # Python environment, template.yaml, bench decks, every cell's GDS and LEF into build/
+make build    # Python environment, template.yaml, bench decks, every cell's GDS and LEF, the sizing variants' schematics, into build/
 make check    # every test, then `signoff run signoff/pairedrail.toml`
 ```
 
@@ -19,7 +19,7 @@ The `chip` machine image has every tool we need. These are `signoff`, ngspice wi
 
 `signoff` is the project's sign-off tool. The last line of `signoff run signoff/pairedrail.toml` decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. That list holds every cell, row, figure and fault of the plan that is not built or not met yet, and no release is cut while it holds a row.
 
-The specification's part of the configuration (kind, kit, both corners with their vlh and vll, and every operating-point row) is locked. signoff/pairedrail.limits.toml is an unedited copy of the locked file, and signoff/pairedrail.toml includes it and adds the project's own rows. template.yaml and the generated bench decks are committed, and signoff's rebuilt check compares them with the ones that `make build` writes into build/, as it does for the LEF.
+The specification's part of the configuration (kind, kit, both corners with their vlh and vll, and every operating-point row) is locked. signoff/pairedrail.limits.toml is an unedited copy of the locked file, and signoff/pairedrail.toml includes it and adds the project's own rows. template.yaml, the generated bench decks (the kit chain's energy deck among them) and the schematics of the sizing variants are committed, and signoff's rebuilt check compares them with the ones that `make build` writes into build/, as it does for the LEF.
 
 ## Status
 
