@@ -32,7 +32,7 @@ One generator draws every boost function from its definition and schematics (doc
 | `make template` | writes template.yaml (row height, site, rails, the four tracks, pin band, escape tracks, strap, corners) from the kit's technology and cell LEF, after checking the track stack |
 | `pairedrail vth --corner tt` | measures Vth of sg13_lv_nmos and sg13_lv_pmos with and without body bias, cross-checks it, and writes vlh and vll of that corner into template.yaml |
 | `pairedrail layout CELL...` | draws both masters of each function (or the masters named) with the one generator of every boost function, into build/gds, and writes their LEF into lef/ |
-| `pairedrail benches` (`make benches`) | writes the generated bench decks: the chain and load decks of every function and the bias deck of the functions built (benches/chain_*.sp, load_*.sp, bias.sp) |
+| `pairedrail benches` (`make benches`) | writes the generated bench decks: the chain and load decks of every function, the bias deck of the functions built and the kit chain's energy deck (benches/chain_*.sp, load_*.sp, bias.sp, sizing/kit_mux2_energy.sp) |
 | `pairedrail char`, `shmoo`, `energy` | not built yet, and signoff/pending lists them |
 
 ## Where we differ from the specification
