@@ -298,3 +298,191 @@ def test_standin_load_is_right_up_to_the_set_wiring(tmp_path):
     cells, params = standins("nand2", until("3.5e-15", 0.9, "wire"))
     output = run(tmp_path, chain.load_deck("nand2"), cells, params)
     assert spice.measure(output, "max_wire_ff") == 3
+
+
+# SKEW
+# The skew deck's clocks, other inputs and judge are checked against their own expectations here, so
+# that none of them is read back through the deck writer's own functions.
+
+def lags(deck):
+    found = re.findall(r"(?m)^compose lag(\d+) values (.*)$", deck)
+    return {int(n): [int(value.strip("()")) for value in values.split()] for n, values in found}
+
+
+def delay(clock, k, internal, external):
+    """Share of the period by which a clock of stage k is late: internal skew delays PHIB, external
+    skew both clocks of the even stages."""
+    return (internal if clock == "PHIB" else 0) + (external if k % 2 == 0 else 0)
+
+
+@pytest.mark.parametrize("internal, external", [(0.1, 0.05), (-0.1, -0.05)])
+def test_skew_clocks_are_late_by_their_share(tmp_path, internal, external):
+    deck = chain.skew_deck("buf", [(internal, external)])
+    lines = [line for line in deck.splitlines() if line.startswith((".param", "VPHI"))]
+    lines = [re.sub(r"^\.param (internal|external) = 0$",
+                    lambda match: f".param {match[1]} = {internal if match[1] == 'internal' else external}", line)
+             for line in lines]
+    measures = []
+    for k in range(1, chain.STAGES + 2):
+        for clock in ("phi", "phib"):
+            measures.append(f"meas tran rise_{clock}_{k} when v({clock}_{k})=0.6 rise=2")
+    text = "\n".join(["clocks", ".param vdd=1.2", *lines, ".control", "tran 10p 12n", *measures, ".endc", ".end"])
+    (tmp_path / "clocks.sp").write_text(text)
+    output = spice.run(tmp_path / "clocks.sp", tmp_path)
+
+    # PHI rises through VDD/2 a quarter period after t = 0, PHIB three quarters
+    period = 1 / 250e6
+    for k in range(1, chain.STAGES + 2):
+        for clock, nominal in (("PHI", 1.25), ("PHIB", 1.75)):
+            rise = spice.measure(output, f"rise_{clock.lower()}_{k}") / period
+            assert rise == pytest.approx(nominal + delay(clock, k, internal, external), abs=2e-3), (clock, k)
+
+
+def test_skew_judges_each_master_at_its_own_boost_peak():
+    points = [(0, 0), (0.1, 0), (0, -0.05), (-0.1, 0.05), (0.075, 0.1)]
+    found = lags(chain.skew_deck("mux2", points))
+    for n, (internal, external) in enumerate(points):
+        expected = [
+            round(delay("PHI" if k % 2 else "PHIB", k, internal, external) * chain.POINTS)
+            for k in range(1, chain.STAGES + 1)
+        ]
+        assert found[n] == expected
+        assert found[n][0::2] == [0] * (chain.STAGES // 2)  # the _a masters on PHI
+        assert found[n][1::2] == [round((internal + external) * chain.POINTS)] * (chain.STAGES // 2)
+
+
+def test_skew_moves_the_other_inputs_with_the_boost_clock():
+    deck = chain.skew_deck("mux2", [(0.1, 0.1)])
+    for k in range(1, chain.STAGES + 2):
+        times = re.findall(r"\{([^{}]+?)\*per[-+]tedge/2\}", re.search(rf"(?ms)^VS_{k} .*?\)$", deck)[0])
+        assert times
+        shift = " + internal + external)" if k % 2 == 0 else ""
+        assert all(time.endswith(shift) and (shift or "internal" not in time) for time in times), k
+
+
+@pytest.mark.parametrize("points, message", [
+    ([], "no skew point"),
+    ([(10, 0)], "not a share of the period"),
+    ([(0, 0.5)], "not a share of the period"),
+    ([(-0.5, 0)], "not a share of the period"),
+    ([(float("nan"), 0)], "not a share of the period"),
+    ([("0.1", 0)], "not a share of the period"),
+    ([(0, True)], "not a share of the period"),
+    ([(0.03, 0)], "falls between"),
+    ([(0, -0.0125)], "falls between"),
+    ([(0.1,)], "not a pair"),
+    ([0.1], "not a pair"),
+    ([(0.1, 0), (0.1, 0.0)], "given twice"),
+])
+def test_skew_rejects_a_bad_point(points, message):
+    with pytest.raises(PairedrailError, match=message):
+        chain.skew_deck("mux2", points)
+
+
+def test_skew_labels_name_both_signs():
+    assert [chain.skew_label(share) for share in (0, 0.1, -0.1, 0.05, -0.025)] == ["0", "p10", "m10", "p5", "m2_5"]
+
+
+def windowed(name, points, clocks="own", fracs=None, dropped=()):
+    """The skew deck with every stage replaced by an output that is right only near the peak of one
+    clock and of the opposite sign elsewhere: the stage's own Boost clock, or the unskewed clock of
+    its phase. fracs maps a stage to its swing expression (0.9 where absent)."""
+    deck = chain.skew_deck(name, points)
+    lines = [line for line in deck.splitlines() if not re.match(r"X\d ", line)]
+    cut = lines.index("* WIRING")
+    sources = [
+        "* STAGE OUTPUTS",
+        "VPHI phi 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)",
+        "VPHIB phib 0 sin({vdd/2} {vdd/2} {freq} 0 0 90)",
+    ]
+    for k, stage in enumerate(chain.plan(chain.FUNCTIONS[name]), 1):
+        sources.append(f".param frac_{k} = {{{(fracs or {}).get(k, 0.9)}}}")
+        if k in dropped:
+            continue
+        points_k = [f"0 {2 * stage.output[0] - 1}"]
+        for m, bit in enumerate(stage.output):
+            points_k += [f"{{{m + k / 2 - 0.3}*per}} {2 * bit - 1}", f"{{{m + k / 2 + 0.3}*per}} {2 * bit - 1}"]
+        clock = ("phi" if k % 2 else "phib") + (f"_{k}" if clocks == "own" else "")
+        window = f"tanh(200*(v({clock})/v(vdd) - 0.97))"
+        sources += [
+            f"VD{k} d{k} 0 pwl(" + " ".join(points_k) + ")",
+            f"BX{k} x{k} 0 V = v(vdd)/2*(1 + frac_{k}*v(d{k})*{window})",
+            f"BXN{k} xn{k} 0 V = v(vdd)/2*(1 - frac_{k}*v(d{k})*{window})",
+        ]
+    lines[cut:cut] = sources + [""]
+    if dropped:
+        lines = [line for line in lines if not any(line.startswith((f"CX{k} ", f"CXN{k} ")) for k in dropped)]
+    return "\n".join(lines) + "\n"
+
+
+def skew_figures(output, points):
+    labels = [f"{chain.skew_label(i)}_{chain.skew_label(e)}" for i, e in points]
+    found = {name: spice.measure(output, name) for name in ("skew_errors", "skew_min_swing_frac")}
+    for label in labels:
+        found[label] = (spice.measure(output, f"skew_errors_{label}"), spice.measure(output, f"skew_swing_{label}"))
+    return found
+
+
+SKEWED = [(0, 0), (0.1, 0), (-0.1, 0.1), (0.1, -0.1), (0, -0.1), (-0.1, -0.1)]
+
+
+def test_skew_judges_an_output_right_at_its_own_boost_peak(tmp_path):
+    result = skew_figures(run(tmp_path, windowed("nand2", SKEWED)), SKEWED)
+    assert result["skew_errors"] == 0
+    assert result["skew_min_swing_frac"] == pytest.approx(0.9, abs=1e-3)
+    for internal, external in SKEWED:
+        assert result[f"{chain.skew_label(internal)}_{chain.skew_label(external)}"][0] == 0
+
+
+def test_skew_sees_an_output_right_only_at_the_unskewed_peak(tmp_path):
+    # Only the even stages' Boost clocks move, by internal plus external skew.
+    result = skew_figures(run(tmp_path, windowed("nand2", SKEWED, clocks="unskewed")), SKEWED)
+    even = sum(judged(k) for k in range(2, chain.STAGES + 1, 2))
+    expected = {(i, e): 0 if i + e == 0 else even for i, e in SKEWED}
+    for (internal, external), errors in expected.items():
+        label = f"{chain.skew_label(internal)}_{chain.skew_label(external)}"
+        assert result[label][0] == errors, label
+        assert result[label][1] == pytest.approx(0.9 if errors == 0 else -0.9, abs=1e-3), label
+    assert result["skew_errors"] == sum(expected.values())
+    assert result["skew_min_swing_frac"] == pytest.approx(-0.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.85, 0.95), (0.95, 0.85)])
+def test_skew_takes_the_least_swing_of_the_points_in_either_order(tmp_path, first, second):
+    points = [(0.1, 0), (-0.1, 0)]
+    fracs = {k: 0.99 for k in range(1, chain.STAGES + 2)} | {4: f"internal > 0 ? {first} : {second}"}
+    result = skew_figures(run(tmp_path, windowed("buf", points, fracs=fracs)), points)
+    assert result["p10_0"] == (0, pytest.approx(first, abs=1e-3))
+    assert result["m10_0"] == (0, pytest.approx(second, abs=1e-3))
+    assert result["skew_min_swing_frac"] == pytest.approx(0.85, abs=1e-3)
+
+
+@pytest.mark.parametrize("frac, errors", [(0.81, 0), (0.79, judged(6))])
+def test_skew_just_past_the_swing_limit_at_one_point(tmp_path, frac, errors):
+    points = [(0, 0.1), (0, -0.1)]
+    fracs = {6: f"external > 0 ? {frac} : 0.9"}
+    result = skew_figures(run(tmp_path, windowed("mux2", points, fracs=fracs)), points)
+    assert result["0_p10"] == (errors, pytest.approx(frac, abs=1e-3))
+    assert result["0_m10"] == (0, pytest.approx(0.9, abs=1e-3))
+    assert result["skew_errors"] == errors
+
+
+def test_skew_without_a_stage_prints_no_figure(tmp_path):
+    points = [(0, 0), (0.1, 0)]
+    with pytest.raises(PairedrailError):
+        run(tmp_path, windowed("mux2", points, dropped=[8]))
+    log = (tmp_path / spice.LOG).read_text()
+    assert "stage 8 has no output" in log
+    assert not [line for line in log.splitlines() if line.startswith("skew_")]
+
+
+def test_standin_skew_chain_is_right_and_sees_an_inverted_select(tmp_path):
+    points = [(0, 0), (0.1, 0.1)]
+    (tmp_path / "right").mkdir()
+    (tmp_path / "wrong").mkdir()
+    cells, params = standins("mux2", 0.9)
+    result = skew_figures(run(tmp_path / "right", chain.skew_deck("mux2", points), cells, params), points)
+    assert result["skew_errors"] == 0
+    cells, params = standins("mux2", 0.9, inverted_select=True)
+    result = skew_figures(run(tmp_path / "wrong", chain.skew_deck("mux2", points), cells, params), points)
+    assert result["0_0"][0] > 0 and result["p10_p10"][0] > 0

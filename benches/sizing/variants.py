@@ -21,7 +21,7 @@ MASTER = re.compile(r"\b(bl_[a-z0-9]+_[ab])\s*$")
 SUPPLIES = ("PHI", "PHIB", "VLH", "VLL", "VDD", "VSS")
 BOOST = {"a": "PHI", "b": "PHIB"}
 SIZING_DECKS = {"flip_mux2": SIZING / "flip_mux2.sp"}
-GENERATED = ("energy_mux2",)
+GENERATED = ("energy_mux2", *(f"skew_{name}" for name in chain.FUNCTIONS))
 ENERGY_SOURCES = (
     energy.Source("phi", "VPHI", "phi", "clock"),
     energy.Source("phib", "VPHIB", "phib", "clock"),
@@ -196,7 +196,11 @@ def configuration(name, bench, corner, wire_ff=None, start_mhz=None, step_mhz=No
         if start_mhz is not None or step_mhz is not None or steps is not None:
             fail(f"bench '{bench}' runs at 250 MHz only, so it takes no --start, --step or --steps")
         try:
-            deck = energy_deck(chain.WIRE_FF if wire_ff is None else wire_ff)
+            if bench.startswith("skew_"):
+                deck = chain.skew_deck(bench.removeprefix("skew_"))
+                deck = deck if wire_ff is None else WIRE.sub(f".param wire = {wire_ff:g}f", deck)
+            else:
+                deck = energy_deck(chain.WIRE_FF if wire_ff is None else wire_ff)
         except PairedrailError as error:
             fail(str(error))
         files.replace(path, deck)
