@@ -175,11 +175,15 @@ Stage review
 
 The shared-bank stage (doc/sizing.rst, Stages outside the class) met all three targets on the schematic, so
 it went to a reviewer who had no part in it, with the requirements and a design note only. The review ran
-on the schematics of variants o_shh12p2sf6 (bl_mux2) and o_fam12 (bl_buf, bl_nand2) and on b2 (cells/)
-wherever a failure showed, with decks of its own whose baseline reproduced the runner's bl_mux2 figure at
-tt exactly (0 wrong bits, min_swing_frac 0.911). Those decks and their generators stayed in a scratch
-folder and are not in the repository. Nothing was extracted. The review found two faults, each shown with a
-failing deck.
+on the schematics of variants o_shh12p2sf6 (bl_mux2) and o_fam12 (bl_buf, bl_nand2) and on b2 wherever a
+failure showed. b2's bl_mux2 and bl_nand2 masters are those of cells/, and its bl_buf has one PMOS chain
+where cells/ has three. Nothing was extracted. The review found two faults.
+
+The review's own decks were not kept, so we wrote the two decks behind its faults again and give here the
+figures that they make. The skew deck is written by pairedrail/chain.py and run through
+benches/sizing/variants.py as the benches skew_buf, skew_nand2 and skew_mux2. The Boost stage current away
+from tt comes from the bias bench, run at tt and 125 C by the same runner and at ff by
+benches/review/bias_ff.py. Where a figure differs from the review's, the row gives both.
 
 .. list-table::
    :header-rows: 1
@@ -194,42 +198,163 @@ failing deck.
    * - R21
      - high
      - Internal skew of 10 percent of the period breaks the shared-bank stage at tt, 250 MHz and 2 fF, judged
-       at each stage's own power-clock peak. With PHIB leading or lagging PHI by 10 percent at every gate,
-       the stages whose complement clock lags miss 0.8 VDD (bl_mux2: 51 wrong bits at +10 percent, least
-       swing 0.750, and 25 at -10 percent, 0.766), and all six points with 10 percent of internal skew fail.
-       b2 passes internal skew alone but fails the two points where internal and external skew have the
-       same sign (9 wrong bits at +10/+10 percent and 19 at -10/-10 percent, least swing 0.669). In the new
-       stage the high rail stays at 1.07 to 1.12 V at the peak, because its bank node H is joined to it
-       through the conducting chains, against 1.13 to 1.16 V in b2. Plus and minus 5 percent pass (0.858
-       and 0.877).
+       at each stage's own Boost peak. With PHIB leading or lagging PHI by 10 percent at every stage, bl_mux2
+       gives 48 wrong bits at +10 percent (least swing 0.743) and 25 at -10 percent (0.766), and all six
+       points with 10 percent of internal skew fail. The review gave 51 wrong bits and 0.750 at +10 percent.
+       The o_fam12 chains fail too, bl_buf at two of those six points and bl_nand2 at five. b2 passes
+       internal skew alone but fails the two points where internal and external skew have the same sign (9
+       wrong bits at +10/+10 percent and 17 at -10/-10 percent, least swing 0.694, where the review gave 19
+       and 0.669). Plus and minus 5 percent pass on every chain (bl_mux2 0.858 and 0.877).
      - None yet. cells/ keeps b2, and the shared-bank stage is not taken until it passes the skew points.
        Neither stage meets the skew target of the specification on this evidence.
-     - The review's chain decks with clocks of their own per stage (not kept). The shmoo of the ring will
-       judge the drawn cells.
+     - The skew deck (table Skew points), written by pairedrail/chain.py and covered by tests/test_chain.py.
+       The shmoo of the ring will judge the drawn cells.
      - The ring and pairedrail shmoo (pairedrail:spec:skew_10pct, project:command:shmoo).
    * - R22
      - medium
-     - The Boost stage current in a held Logic phase is 406 nA at tt and 125 C, 667 nA at ff (1.32 V, vlh
-       0.885 V and vll 0.435 V from a threshold of 0.45 V) and 25 C, and 1397 nA at ff and 125 C, worst
-       master bl_nand2, per cell. b2 gives the same figures, because the Boost stage is the same.
+     - The Boost stage current in a held Logic phase, worst master bl_nand2, per cell, is 406 nA at tt and
+       125 C. At ff and 1.32 V on the Logic supplies that pairedrail vth's method gives at 25 C (vlh 0.853 V
+       and vll 0.467 V) it is 150 nA at 25 C and 551 nA at 125 C. b2 gives the same figures within 0.4
+       percent, because the Boost stage is the same. The review gave 667 nA and 1397 nA at ff on vlh 0.885 V
+       and vll 0.435 V, which our runner does not reproduce on those supplies (table Boost stage current
+       away from tt).
      - None. The specification states the limit at tt, where both stages draw 92 nA, and ff is not one of
        its corners. The figures are recorded here for the bias generator and the block's leakage.
-     - The bias bench at tt (binding, 91.9 nA) and at ss (printed, 79.9 nA) in signoff run.
+     - The bias bench at tt (binding, 91.9 nA) and at ss (printed, 79.9 nA) in signoff run. The figures
+       away from tt come from the commands of the table Boost stage current away from tt, and
+       tests/test_review.py covers the ff runner.
      - None.
+
+The skew deck is the chain of pairedrail/chain.py (eight stages on alternating phases and a load stage, the
+same seeded data) at 250 MHz and 2 fF per rail, with clocks of its own for every stage. Skew is a share of
+the period. A positive internal skew delays PHIB against PHI at every stage, and a positive external skew
+delays both clocks of every even stage. The other inputs of a stage move with its Boost clock, because they
+stand for a driver on the same clocks. Each stage is judged at the peak of its own Boost clock (PHI for the
+_a master, PHIB for the _b) and must reach 0.8 VDD of correct swing. One ngspice run covers every point of
+the table below and prints the wrong bits and least swing of each point, then their sum (skew_errors) and
+least (skew_min_swing_frac). The point with no skew gives exactly the runner's chain_mux2 figures at tt and
+250 MHz on the same variant (`variants.py NAME --bench chain_mux2 --corner tt`), 0 wrong bits and
+min_swing_frac 0.911389 on o_shh12p2sf6 and 0.974194 on b2.
+
+.. list-table:: Skew points at tt, 250 MHz and 2 fF on the schematic: wrong bits and least swing (share of VDD)
+   :header-rows: 1
+
+   * - Internal, external skew (percent of the period)
+     - o_shh12p2sf6, bl_mux2
+     - b2, bl_mux2
+     - o_fam12, bl_buf
+     - o_fam12, bl_nand2
+   * - 0, 0
+     - 0, 0.9114
+     - 0, 0.9742
+     - 0, 0.9619
+     - 0, 0.9480
+   * - +10, 0
+     - 48, 0.7433
+     - 0, 0.8283
+     - 14, 0.7984
+     - 5, 0.7909
+   * - -10, 0
+     - 25, 0.7663
+     - 0, 0.8273
+     - 0, 0.8064
+     - 5, 0.7903
+   * - 0, +10
+     - 0, 0.9096
+     - 0, 0.9794
+     - 0, 0.9489
+     - 0, 0.9411
+   * - 0, -10
+     - 0, 0.9157
+     - 0, 0.9788
+     - 0, 0.9501
+     - 0, 0.9396
+   * - +10, +10
+     - 32, 0.7776
+     - 9, 0.7339
+     - 0, 0.8047
+     - 0, 0.8022
+   * - +10, -10
+     - 64, 0.6454
+     - 0, 0.8268
+     - 0, 0.8002
+     - 6, 0.7850
+   * - -10, +10
+     - 52, 0.6847
+     - 0, 0.8288
+     - 4, 0.7999
+     - 10, 0.7621
+   * - -10, -10
+     - 18, 0.7859
+     - 17, 0.6944
+     - 0, 0.8116
+     - 1, 0.7999
+   * - +5, 0
+     - 0, 0.8575
+     - 0, 0.9353
+     - 0, 0.9099
+     - 0, 0.8968
+   * - -5, 0
+     - 0, 0.8774
+     - 0, 0.9347
+     - 0, 0.9116
+     - 0, 0.8942
+   * - skew_errors, skew_min_swing_frac
+     - 239, 0.6454
+     - 26, 0.6944
+     - 18, 0.7984
+     - 27, 0.7621
+
+Every column comes from `.venv/bin/python benches/sizing/variants.py NAME --bench skew_FUNCTION --corner tt`
+with the variant and function of its head, for example `o_shh12p2sf6 --bench skew_mux2`.
+
+.. list-table:: Boost stage current away from tt, worst master and data state (bl_nand2 in every case), per cell
+   :header-rows: 1
+
+   * - Corner, VDD, vlh and vll
+     - Temperature
+     - o_fam12
+     - b2
+     - Command
+   * - tt, 1.2 V, 0.826 V and 0.374 V
+     - 125 C
+     - 406.2 nA
+     - 406.0 nA
+     - .venv/bin/python benches/sizing/variants.py NAME --bench bias --corner tt --at temp=125.0
+   * - ff, 1.32 V, 0.853 V and 0.467 V
+     - 25 C
+     - 150.3 nA
+     - 149.8 nA
+     - .venv/bin/python benches/review/bias_ff.py o_fam12 b2
+   * - ff, 1.32 V, 0.853 V and 0.467 V
+     - 125 C
+     - 551.4 nA
+     - 550.4 nA
+     - .venv/bin/python benches/review/bias_ff.py o_fam12 b2
+   * - ff, 1.32 V, 0.885 V and 0.435 V (the review's supplies)
+     - 25 C
+     - 589.6 nA
+     - 589.0 nA
+     - .venv/bin/python benches/review/bias_ff.py o_fam12 b2 --vlh 0.885 --vll 0.435
+   * - ff, 1.32 V, 0.885 V and 0.435 V (the review's supplies)
+     - 125 C
+     - 1283.8 nA
+     - 1282.6 nA
+     - .venv/bin/python benches/review/bias_ff.py o_fam12 b2 --vlh 0.885 --vll 0.435
+
+ff is not a corner of the project, so bias_ff.py holds it (the kit's mos_ff models at 1.32 V) and measures
+its Logic supplies with the functions of pairedrail vth at 25 C. The thresholds without body bias are
+0.3925 V (NMOS) and 0.3795 V (PMOS), so Vth is 0.386 V, and both temperatures use the supplies from it.
+The review's threshold of 0.45 V lies near the thresholds at Vsb = vll that the runner also prints (0.4494 V
+and 0.4525 V). On the review's supplies the runner gives 590 nA and 1284 nA, below the review's 667 nA and
+1397 nA. The review's deck is not kept, so the cause of the difference is not known.
 
 What the review ran without a failure:
 
-- Start-up from clocks parked at VDD/2 for three periods, with either phase first, bl_mux2 at tt (2 fF)
-  and ss (4 fF) and bl_nand2 and bl_buf at tt. Every stage was right from its first peak. Parked, the
-  outputs sit at about vlh and vll with the sign of the parked inputs, and a chain of nine stages draws
-  52 nA from vlh at tt, against 15 nA for b2.
-- External skew of plus and minus 10 percent alone, and the o_fam12 bl_nand2 and bl_buf chains at tt.
-- The select path at ss with 4 fF: an output that flips through S in every cycle is right to 275 MHz
-  (b2 fails at 200 MHz on the same deck), and S toggling with the data held leaves the output at 0.891 VDD.
-- A capture latch on VDD and VSS, open while the driver's phase is high, as bl_ebufn will need. At tt
-  both stages write it correctly. At ss the latch still captures the right value, but its load pulls the
-  driver's swing at its peak down to 0.60 VDD in the new stage and 0.20 VDD in b2 (0.90 and 0.79 VDD
-  without the latch). bl_ebufn's input load must therefore be designed against the driver's swing.
+- External skew of plus and minus 10 percent alone, on every chain of the table Skew points.
+- Start-up from parked clocks, the select path at ss with 4 fF and a capture latch on VDD and VSS as
+  bl_ebufn will need. These points were run on decks that are not kept, so no figure of them is given.
 
-Not run: skew at ss or with 4 fF, bl_entry (no design yet), any extracted figure, a chain at ff, and the
-exact internal skew at which the new stage starts to fail (between 5 and 10 percent for bl_mux2).
+Not run: skew at ss or with 4 fF, the skew decks of b2's bl_buf and bl_nand2, bl_entry (no design yet), any
+extracted figure, a chain at ff, and the exact internal skew at which the new stage starts to fail (between
+5 and 10 percent for bl_mux2).
