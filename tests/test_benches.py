@@ -380,3 +380,36 @@ def test_variant_energy_deck_prints_each_source_and_no_sum():
     printed = [line.strip() for line in deck.splitlines() if line.strip().startswith(("echo \"e_", "echo \"v"))]
     assert printed == [f'echo "e_{label}_fj = $&e_{label}_fj"' for label in ("phi", "phib", "vlh", "vll", "vdd")] + [
         'echo "vll_volts = $&vll_volts"']
+
+
+# VARIANT RUNNER LOGS
+# signoff names a run's folder after the corner and each --at value as it reads it, so the runner takes
+# the one log it finds.
+
+def run_main_with_logs(monkeypatch, folders, capsys):
+    variants = load_variants()
+    monkeypatch.setattr(variants, "SCRATCH", kit.ROOT / "build" / "tests" / "variants")
+
+    def fake_signoff(command, cwd):
+        runs = kit.ROOT / "build" / "signoff" / "sizing-b2.bias.tt.temp125.sim.bias" / "spec" / "bias"
+        for folder in folders:
+            (runs / folder).mkdir(parents=True, exist_ok=True)
+            (runs / folder / "run.log").write_text("boost_na = 406.0\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(variants.subprocess, "run", fake_signoff)
+    monkeypatch.setattr(sys, "argv", ["variants.py", "b2", "--bench", "bias", "--at", "temp=125"])
+    with pytest.raises(SystemExit) as stop:
+        variants.main()
+    return stop.value.code, capsys.readouterr()
+
+
+def test_variant_runner_reads_the_one_log_whatever_its_folder(monkeypatch, capsys):
+    code, output = run_main_with_logs(monkeypatch, ["tt_temp_125.0"], capsys)
+    assert code == 0 and output.out.splitlines() == ["boost_na = 406.0"]
+
+
+@pytest.mark.parametrize("folders", [[], ["tt_temp_125", "tt_temp_125.0"]])
+def test_variant_runner_without_exactly_one_log_fails(monkeypatch, capsys, folders):
+    code, output = run_main_with_logs(monkeypatch, folders, capsys)
+    assert code == 2 and f"left {len(folders)} logs" in output.err

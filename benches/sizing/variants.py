@@ -1,5 +1,6 @@
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -272,10 +273,10 @@ def main():
     text = re.sub(r'^name = "[^"]*"', f'name = "sizing-{tag}"', text, count=1)
     path = SCRATCH / f"{tag}.toml"
     files.replace(path, text)
-    # signoff names the run of an operating point after the corner and each --at setting
-    point = args.corner + "".join(f"_{setting.replace('=', '_')}" for setting in args.at)
-    log = ROOT / "build" / "signoff" / f"sizing-{tag}.sim.{args.bench}" / "spec" / args.bench / point / "run.log"
-    log.unlink(missing_ok=True)
+    # signoff names the run of an operating point after the corner and each --at value as it reads it
+    # (temp=125 becomes tt_temp_125.0), so the runner takes the one log it finds after clearing them
+    runs = ROOT / "build" / "signoff" / f"sizing-{tag}.sim.{args.bench}" / "spec" / args.bench
+    shutil.rmtree(runs, ignore_errors=True)
     command = ["signoff", "sim", str(path.relative_to(ROOT)), args.bench, "--corner", args.corner]
     if not args.extracted:
         command.insert(4, "--schematic")
@@ -287,8 +288,10 @@ def main():
         fail("signoff not found on PATH")
 
     # signoff summarises only the figures that a row judges, so print every figure of the run
-    if not log.is_file():
-        fail(f"the run left no log at {log.relative_to(ROOT)}")
+    logs = sorted(runs.glob("*/run.log"))
+    if len(logs) != 1:
+        fail(f"the run left {len(logs)} logs under {runs.relative_to(ROOT)}, not one")
+    log = logs[0]
     output = log.read_text()
     figures = FIGURE.findall(output)
     if not figures:
