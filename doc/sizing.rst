@@ -955,7 +955,7 @@ What was not run
 - bl_nand2 and bl_buf exist in the new stage only in o_fam12, and no variant of their bank sizes was tried. The chain_nand2 and chain_buf figures at ss with 4 fF are their only figures. Their 2 fF chains, their tt chains and the load benches were not run.
 - energy_mux2 was not run on o_fam12, whose bl_mux2 files are those of o_shh12p2sf6.
 - chain_mux2 at tt and the runner's flip_mux2 sweep were run on o_shh12p2sf6 only. o_shh16p2sf8 has only the figures of the table above.
-- The load_mux2 and shmoo benches, skew and every figure after extraction were not run on any of these variants.
+- The load_mux2 and shmoo benches and every figure after extraction were not run on any of these variants. Skew was run at tt only, on o_shh12p2sf6 and the o_fam12 bl_buf and bl_nand2 chains (doc/design_review.rst, R21).
 - The variants of the table other than those of the runner tables ran only on the flip search.
 
 Open points
