@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -69,22 +68,13 @@ def main():
     source = DECKS / f"{args.name}.sp"
     files.replace(source, text)
 
-    # the runner's configuration, with this deck as a sizing deck of its own
+    # the runner, with this deck as a sizing deck of its own
     variants.SIZING_DECKS[BENCH] = source
-    tag, config = variants.configuration(args.name, BENCH, "tt")
-    path = variants.SCRATCH / f"{tag}.toml"
-    files.replace(path, config)
-    log = variants.ROOT / "build" / "signoff" / f"sizing-{tag}.sim.{BENCH}" / "spec" / BENCH / "tt" / "run.log"
-    log.unlink(missing_ok=True)
-    command = ["signoff", "sim", str(path.relative_to(variants.ROOT)), BENCH, "--schematic", "--corner", "tt"]
+    code, output, log = variants.simulate(args.name, BENCH, "tt")
+    if code != 0:
+        fail(f"signoff sim ended with code {code}")
     try:
-        result = subprocess.run(command, cwd=variants.ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        fail("signoff not found on PATH")
-    if result.returncode != 0 or not log.is_file():
-        fail(f"signoff sim ended with code {result.returncode}: {(result.stderr.strip().splitlines() or ['no log'])[-1]}")
-    try:
-        found = figures(log.read_text(), chosen, str(log.relative_to(variants.ROOT)))
+        found = figures(output, chosen, log)
     except PairedrailError as error:
         fail(str(error))
     for figure, value in found.items():

@@ -244,6 +244,33 @@ def configuration(name, bench, corner, wire_ff=None, start_mhz=None, step_mhz=No
     return tag, text
 
 
+def simulate(name, bench, corner, wire_ff=None, start_mhz=None, step_mhz=None, steps=None, at=(), extracted=False):
+    """signoff sim of one bench on a variant: its exit code, the run's log and that log's path."""
+    tag, text = configuration(name, bench, corner, wire_ff, start_mhz, step_mhz, steps)
+    tag += "".join(f".{setting.replace('=', '')}" for setting in at) + (".extracted" if extracted else "")
+    text = re.sub(r'^name = "[^"]*"', f'name = "sizing-{tag}"', text, count=1)
+    path = SCRATCH / f"{tag}.toml"
+    files.replace(path, text)
+    # signoff names the run of an operating point after the corner and each --at value as it reads it
+    # (temp=125 becomes tt_temp_125.0), so the runner takes the one log it finds after clearing them
+    runs = ROOT / "build" / "signoff" / f"sizing-{tag}.sim.{bench}" / "spec" / bench
+    shutil.rmtree(runs, ignore_errors=True)
+    command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", corner]
+    if not extracted:
+        command.insert(4, "--schematic")
+    for setting in at:
+        command += ["--at", setting]
+    try:
+        result = subprocess.run(command, cwd=ROOT)
+    except FileNotFoundError:
+        fail("signoff not found on PATH")
+
+    logs = sorted(runs.glob("*/run.log"))
+    if len(logs) != 1:
+        fail(f"the run left {len(logs)} logs under {runs.relative_to(ROOT)}, not one")
+    return result.returncode, logs[0].read_text(), str(logs[0].relative_to(ROOT))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run a bench through signoff on one sizing variant's schematics.")
     parser.add_argument("name", help="a folder under benches/sizing/variants, or final for cells/")
@@ -268,44 +295,23 @@ def main():
     for setting in args.at:
         if not AT.match(setting):
             fail(f"--at {setting} is not NAME=VALUE with one number")
-    tag, text = configuration(args.name, args.bench, args.corner, args.wire, args.start, args.step, args.steps)
-    tag += "".join(f".{setting.replace('=', '')}" for setting in args.at) + (".extracted" if args.extracted else "")
-    text = re.sub(r'^name = "[^"]*"', f'name = "sizing-{tag}"', text, count=1)
-    path = SCRATCH / f"{tag}.toml"
-    files.replace(path, text)
-    # signoff names the run of an operating point after the corner and each --at value as it reads it
-    # (temp=125 becomes tt_temp_125.0), so the runner takes the one log it finds after clearing them
-    runs = ROOT / "build" / "signoff" / f"sizing-{tag}.sim.{args.bench}" / "spec" / args.bench
-    shutil.rmtree(runs, ignore_errors=True)
-    command = ["signoff", "sim", str(path.relative_to(ROOT)), args.bench, "--corner", args.corner]
-    if not args.extracted:
-        command.insert(4, "--schematic")
-    for setting in args.at:
-        command += ["--at", setting]
-    try:
-        result = subprocess.run(command, cwd=ROOT)
-    except FileNotFoundError:
-        fail("signoff not found on PATH")
+    code, output, log = simulate(args.name, args.bench, args.corner, args.wire, args.start, args.step, args.steps,
+                                 args.at, args.extracted)
 
     # signoff summarises only the figures that a row judges, so print every figure of the run
-    logs = sorted(runs.glob("*/run.log"))
-    if len(logs) != 1:
-        fail(f"the run left {len(logs)} logs under {runs.relative_to(ROOT)}, not one")
-    log = logs[0]
-    output = log.read_text()
     figures = FIGURE.findall(output)
     if not figures:
-        fail(f"{log.relative_to(ROOT)} holds no figure")
+        fail(f"{log} holds no figure")
     for figure in figures:
         print(figure)
     if args.bench == "energy_mux2":
         try:
-            accounted = energy_figures(output, str(log.relative_to(ROOT)))
+            accounted = energy_figures(output, log)
         except PairedrailError as error:
             fail(str(error))
         for name, value in accounted.items():
             print(f"{name} = {value:.6g}")
-    sys.exit(result.returncode)
+    sys.exit(code)
 
 
 if __name__ == "__main__":
