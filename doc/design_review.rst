@@ -355,6 +355,5 @@ What the review ran without a failure:
 - Start-up from parked clocks, the select path at ss with 4 fF and a capture latch on VDD and VSS as
   bl_ebufn will need. These points were run on decks that are not kept, so no figure of them is given.
 
-Not run: skew at ss or with 4 fF, the skew decks of b2's bl_buf and bl_nand2, bl_entry (no design yet), any
-extracted figure, a chain at ff, and the exact internal skew at which the new stage starts to fail (between
-5 and 10 percent for bl_mux2).
+Not run: skew at ss or with 4 fF, bl_entry (no design yet), a chain at ff, and the exact internal skew at
+which the new stage starts to fail (between 5 and 10 percent for bl_mux2).

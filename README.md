@@ -23,7 +23,7 @@ The specification's part of the configuration (kind, kit, both corners with thei
 
 ## Status
 
-One generator draws every boost function from its definition and schematics (doc/adding_a_function.rst). bl_buf_a and bl_buf_b (19.68 um, 41 sites) and bl_nand2_a and bl_nand2_b (24.96 um, 52 sites) are drawn, extracted and judged by `signoff run signoff/pairedrail.toml`, and drc, lvs, pex, lef, original, abutment and rebuilt pass for all four. bl_mux2 has its schematics and benches, but no placement or router setting tried so far fits its nets (doc/design.rst, Layout variants). The Logic and Boost stage was designed again on bl_mux2 (doc/sizing.rst). On the extracted cells (doc/sizing.rst, After extraction, which names the runs) the Boost stage draws 91.9 nA in a held Logic phase at tt (limit 100 nA), and the chains reach 350 MHz (bl_buf) and 300 MHz (bl_nand2) at tt but only 225 MHz and 175 MHz at ss, against 250 MHz. A stage with shared header and footer banks meets the frequency, current and energy targets on the schematic, but its review found it fails 10 percent of internal skew (doc/design_review.rst, R21), and the generator does not yet draw it well. signoff/pending lists these figures, bl_mux2, Liberty, Verilog, the other cells, the ring, shmoo and energy benches and demo_busmux.
+One generator draws every boost function from its definition and schematics (doc/adding_a_function.rst). bl_buf_a and bl_buf_b (19.68 um, 41 sites) and bl_nand2_a and bl_nand2_b (24.96 um, 52 sites) are drawn, extracted and judged by `signoff run signoff/pairedrail.toml`, and drc, lvs, pex, lef, original, abutment and rebuilt pass for all four. bl_mux2 has its schematics and benches, but no placement or router setting tried so far fits its nets (doc/design.rst, Layout variants). The Logic and Boost stage was designed again on bl_mux2 (doc/sizing.rst). On the extracted cells (doc/sizing.rst, After extraction, which names the runs) the Boost stage draws 91.9 nA in a held Logic phase at tt (limit 100 nA), and the chains reach 350 MHz (bl_buf) and 300 MHz (bl_nand2) at tt but only 225 MHz and 175 MHz at ss, against 250 MHz. A stage with shared header and footer banks meets the frequency, current and energy targets on the schematic, but its review found it fails 10 percent of internal skew (doc/design_review.rst, R21), and the generator does not yet draw it well. The drawn bl_buf and bl_nand2 chains fail the 10 percent skew points at tt as well. signoff/pending lists these figures, bl_mux2, Liberty, Verilog, the other cells, the ring, shmoo and energy benches and demo_busmux.
 
 ## Commands
 
